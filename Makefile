@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CIRCUITS := $(wildcard circuits/*.sp)
+TYPICAL := build/typical
+
+.PHONY: all typical check test gate-length signoff power-up blocks clean
+
+all: typical
+
+# converter at typical: start-up at 1.6 V and 10 mA, steady state at 2.0 V and 50 mA
+typical:
+	$(SIGNOFF) sim signoff/boost.toml startup --corner tt --at vdd=1.6 --at iload=0.01 --out $(TYPICAL)/startup
+	$(SIGNOFF) sim signoff/boost.toml steady --corner tt --at iload=0.05 --out $(TYPICAL)/steady
+	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/startup -name startup.dat | head -n 1) doc/img/startup_tt.png "start-up, tt, 1.6 V, 10 mA"
+	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/steady -name steady.dat | head -n 1) doc/img/steady_tt.png "steady state, tt, 2.0 V, 50 mA"
+
+check: test gate-length signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+gate-length:
+	$(PYTHON) -m kolsense.gate_length circuits/gate_exceptions.txt $(filter-out circuits/boost.sp,$(CIRCUITS))
+
+# every configuration, whole; SIGNOFF OPEN (listed rows only) exits 0
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "== $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $${status:-0}
+
+power-up:
+	$(SIGNOFF) sim benches/extra.toml power_up --corner tt,ss_cold,ff_hot --out build/power_up
+
+# block testbenches at the three corners
+blocks:
+	$(SIGNOFF) sim benches/extra.toml $(basename $(notdir $(wildcard benches/blocks/*.sp))) --corner tt,ss_cold,ff_hot --out build/blocks
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+controller bias current at the 2.0 V, 50 mA operating point
+
+* The controller runs from its own 3.3 V source and the low-side driver from another, so gate
+* charge stays out of the figure. The replica flows from the controller supply and is metered to
+* be taken out. Selector and divider currents are metered and added.
+.options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
+
+.param iload=0.05
+.param vout0=3.3 eff0=0.9
+.param duty0={1 - vdd*eff0/vout0}
+.param iavg0={vout0*iload/(vdd*eff0)}
+.param ripple0={vdd*duty0*1u/4.7u}
+.param vc0={iavg0 + ripple0/2 + 0.25*duty0}
+.param vpre={vout0} tpre=4u
+.param tmax=0.5n
+
+.include circuits/boost.sp
+.include benches/parts/converter.inc
+
+* supplies and meters
+Vctl vddc 0 pwl(0 0 0.5u 3.3)
+Vdrv vdrv 0 pwl(0 0 0.5u 3.3)
+Rvouth vddc vouth 1k
+Vsns isns vsense 0
+Vdiv vout vdiv 0
+Vselin vin nselin 0
+Vselout vout nselout 0
+Xsel nselin nselout nseldd nselh 0 selector
+
+Vload vout nload 0
+Iload nload 0 pwl(0 0 0.5u {iload})
+Ven en_src 0 pwl(0 0 0.1u {dvdd})
+Ren en_src en 1k
+Xcore lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest
++ vddc vdrv vouth isns vsense vdiv boost_core
+
+.ic v(xcore.vc)={vc0} v(xcore.xea.xcp.1)={vc0}
+.ic v(xcore.xea.ccn)={vc0} v(xcore.xea.xcc.1)={vc0}
+.ic v(xcore.xea.ss)=1.4 v(xcore.xea.xcss.1)=1.4
+
+.tran 0.2n 15u 0 {tmax} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_src) i(vctl) i(vdiv) i(vselin) i(vselout) i(vsns)
+run
+let clk = v(clk_src)
+let iddc = -i(vctl) + i(vdiv) + i(vselin) + i(vselout)
+let isns = i(vsns)
+wrdata bias_current.dat clk iddc isns
+.endc
+.end

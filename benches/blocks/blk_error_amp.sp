@@ -1,0 +1,80 @@
+* error amplifier: soft-start, clamps, fast sink, gm and DC gain
+* Copy 1 runs the start-up sequence, copy 2 has VC held for gm and gain.
+* Supply figures include the 10 uA of IBEA, which the bench source draws from VDDC.
+
+* copy 1: VDDC at VIN while VOUTH is low, then at VOUT
+VDD1 VDDC1 0 PWL(0 {vdd} 59u {vdd} 60u 3.3)
+VREF VREFS 0 1.2
+RREF VREFS VREF 50
+VEN ENS 0 PWL(0 0 1u 0 1.002u {vdd} 59u {vdd} 60u 3.3)
+REN ENS EN 50
+VVH VHS 0 PWL(0 0 60u 0 60.002u 3.3)
+RVH VHS VOUTH 50
+VFB1 FBS1 0 PWL(0 0.5 100u 0.5 101u 1.19 141u 1.23)
+RFB1 FBS1 FB1 150k
+IB1 VDDC1 IB1 10u
+XEA1 FB1 VREF VC1 EN VOUTH IB1 VDDC1 0 error_amp
+* comparator gate load on VC through the ramp buffer
+CL1 VC1 0 20f
+
+* copy 2: VC held by a source, swept in DC
+VDD2 VDDC2 0 3.3
+VEN2 EN2 0 3.3
+VFB2 FBS2 0 1.2
+RFB2 FBS2 FB2 150k
+VVC2 VCS2 0 0.4
+VM2 VCS2 VC2 0
+IB2 VDDC2 IB2 10u
+XEA2 FB2 VREF VC2 EN2 EN2 IB2 VDDC2 0 error_amp
+
+.control
+save v(VC1) v(FB1) v(xea1.ss) v(xea1.ccn) v(xea1.zb) i(VM2) i(VDD1) i(VDD2) v(VC2)
+tran 20n 145u
+meas tran ss_a find v(xea1.ss) at=20u
+meas tran ss_b find v(xea1.ss) at=40u
+meas tran tpre when v(xea1.ss)=0.48 cross=1
+meas tran vclo find v(VC1) at=58u
+meas tran ccnlo find v(xea1.ccn) at=58u
+meas tran vchi find v(VC1) at=99u
+meas tran ccnhi find v(xea1.ccn) at=99u
+meas tran tfs when v(xea1.zb)=1.65 rise=1 from=101u
+meas tran fbfs find v(FB1) at=tfs
+meas tran isup avg i(VDD2) from=85u to=89u
+let ss_slope_mv_us = (ss_b - ss_a)/20*1e3
+let preset_us = tpre*1e6 - 1
+let vc_clamp_lo = vclo
+let ccn_clamp_lo = ccnlo
+let vc_clamp_hi = vchi
+let ccn_clamp_hi = ccnhi
+let fast_sink_mv = (fbfs - 1.2)*1e3
+let fast_sink_pct = (fbfs/1.2 - 1)*100
+let supply_ua = -isup*1e6
+echo "ss_slope_mv_us = $&ss_slope_mv_us"
+echo "preset_us = $&preset_us"
+echo "vc_clamp_lo = $&vc_clamp_lo"
+echo "ccn_clamp_lo = $&ccn_clamp_lo"
+echo "vc_clamp_hi = $&vc_clamp_hi"
+echo "ccn_clamp_hi = $&ccn_clamp_hi"
+echo "fast_sink_mv = $&fast_sink_mv"
+echo "fast_sink_pct = $&fast_sink_pct"
+echo "supply_ua = $&supply_ua"
+dc VFB2 1.195 1.205 0.001
+meas dc ia find i(VM2) at=1.196
+meas dc ib find i(VM2) at=1.204
+let gm_us = (ib - ia)/0.008*1e6
+echo "gm_us = $&gm_us"
+dc VVC2 0.05 0.8 0.01
+meas dc ic find i(VM2) at=0.3
+meas dc id find i(VM2) at=0.5
+meas dc ie find i(VM2) at=0.05
+meas dc ig find i(VM2) at=0.1
+let gm_val = dc1.ib - dc1.ia
+let gm_val = gm_val/0.008
+let gout = (id - ic)/0.2
+let gout_low = (ig - ie)/0.05
+let dc_gain_db = 20*log10(gm_val/gout)
+let dc_gain_low_db = 20*log10(gm_val/gout_low)
+echo "dc_gain_db = $&dc_gain_db"
+echo "dc_gain_low_db = $&dc_gain_low_db"
+.endc
+.end

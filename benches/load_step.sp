@@ -1,0 +1,45 @@
+boost converter load steps from steady state
+
+* Settings for the converter runs, as in the steady-state testbench.
+.options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
+
+* 10 to 100 mA at 10 us, down to 80 mA at 45 us, then 80 to 100 mA at 70 us; the small step
+* stays under the fast-sink threshold
+.param ilo=0.01 imid=0.08 ihi=0.1
+.param tlarge=10u tdown=45u tsmall=70u
+.param vout0=3.3 eff0=0.88
+.param duty0={1 - vdd*eff0/vout0}
+.param iavg0={vout0*ilo/(vdd*eff0)}
+.param ripple0={vdd*duty0*1u/4.7u}
+.param vc0={iavg0 + ripple0/2 + 0.25*duty0}
+.param vpre={vout0} tpre=4u
+.param tmax=0.5n
+
+.include circuits/boost.sp
+.include benches/parts/converter.inc
+
+Vstep vout nstep 0
+Istep nstep 0 pwl(0 0 0.5u {ilo} {tlarge} {ilo} {tlarge + 0.1u} {ihi} {tdown} {ihi} {tdown + 0.1u} {imid}
++ {tsmall} {imid} {tsmall + 0.1u} {ihi})
+Ven en_src 0 pwl(0 0 0.1u {dvdd})
+Ren en_src en 1k
+Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
+
+* loop states, on the capacitors and their inner nodes
+.ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}
+.ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
+.ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
+
+.tran 0.2n 100u 0 {tmax} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_src) v(vout) i(vstep)
+run
+let clk = v(clk_src)
+let vo = v(vout)
+let io = i(vstep)
+wrdata load_step.dat clk vo io
+.endc
+.end

@@ -1,0 +1,98 @@
+* error_amp: transconductance amplifier with soft-start and clamps
+.subckt error_amp FB VREF VC EN VOUTH IBEA VDDC AGND
+
+* logic inverters
+XMENP ENB EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u
+XMENN ENB EN AGND AGND sg13_hv_nmos w=1u l=0.6u
+XMVHP VOUTHB VOUTH VDDC VDDC sg13_hv_pmos w=1u l=0.5u
+XMVHN VOUTHB VOUTH AGND AGND sg13_hv_nmos w=1u l=0.6u
+
+* bias, 1 uA a unit
+XMB0 IBEA IBEA AGND AGND sg13_hv_nmos w=20u l=4u ng=10
+XMBT S IBEA AGND AGND sg13_hv_nmos w=4u l=4u ng=2
+XMBP PB IBEA AGND AGND sg13_hv_nmos w=2u l=4u
+XMPB PB PB VDDC VDDC sg13_hv_pmos w=8u l=4u
+
+* level-shift followers
+* The parallel SS and VREF devices pass the lower of the two, so the pair follows the soft-start until it passes VREF.
+XMSF FBS PB VDDC VDDC sg13_hv_pmos w=8u l=4u
+XMSR REFS PB VDDC VDDC sg13_hv_pmos w=8u l=4u
+XMFF AGND FB FBS FBS sg13_hv_pmos w=4u l=2u
+XMFS AGND SS REFS REFS sg13_hv_pmos w=4u l=2u
+XMFR AGND VREF REFS REFS sg13_hv_pmos w=4u l=2u
+
+* input pair
+XMI1 D1 FBS S AGND sg13_hv_nmos w=4u l=4u
+XMI2 D2 REFS S AGND sg13_hv_nmos w=4u l=4u
+
+* loads and output mirrors
+XMP1 D1 D1 VDDC VDDC sg13_hv_pmos w=4u l=4u
+XMP2 D2 D2 VDDC VDDC sg13_hv_pmos w=4u l=4u
+XMP1O N3 D1 VDDC VDDC sg13_hv_pmos w=4u l=4u
+XMN3 N3 N3 AGND AGND sg13_hv_nmos w=16u l=2u ng=2
+XMP2O VC D2 VDDC VDDC sg13_hv_pmos w=4u l=4u
+XMN3O VC N3 AGND AGND sg13_hv_nmos w=16u l=2u ng=2
+
+* fast sink
+* The replica source is 20 % wider than its mirror, so Z falls once FB is about 1 % above the reference.
+XMP2R Z D2 VDDC VDDC sg13_hv_pmos w=4.8u l=4u
+XMN3R Z N3 AGND AGND sg13_hv_nmos w=16u l=2u ng=2
+XMZP ZB Z VDDC VDDC sg13_hv_pmos w=0.5u l=4u
+XMZN ZB Z AGND AGND sg13_hv_nmos w=0.5u l=4u
+XMFKS VC ZB FK AGND sg13_hv_nmos w=1u l=0.6u
+XMFKI FK IBEA AGND AGND sg13_hv_nmos w=10u l=4u ng=5
+
+* soft-start
+XMSSI SS PB VDDC VDDC sg13_hv_pmos w=1u l=3.7u
+XMSPI SP PB VDDC VDDC sg13_hv_pmos w=16u l=4u ng=2
+XMSPS SS Z SP VDDC sg13_hv_pmos w=2u l=0.5u
+XCSS SS AGND cap_cmim w=81.6u l=81.6u
+XMSSR SS ENB AGND AGND sg13_hv_nmos w=1u l=0.6u
+
+* clamp of VC
+XMCT CS PB VDDC VDDC sg13_hv_pmos w=20u l=4u ng=2
+XMCV AGND VC CS VDDC sg13_hv_pmos w=10u l=1u
+XMCR NCL VCLREF CS VDDC sg13_hv_pmos w=10u l=1u
+XMNCL NCL NCL AGND AGND sg13_hv_nmos w=4u l=4u
+XMNCO VC NCL AGND AGND sg13_hv_nmos w=4u l=4u
+* anti-windup, a quarter of the clamp current taken from the capacitor node
+XMNAW CCN NCL AGND AGND sg13_hv_nmos w=1u l=4u
+
+* clamp reference
+XMSWH VCLREF VOUTH TAPHI AGND sg13_hv_nmos w=1u l=0.6u
+XMSWL VCLREF VOUTHB TAPLO AGND sg13_hv_nmos w=1u l=0.6u
+XRL1 LAD1 AGND AGND rhigh w=0.5u l=15.5u b=0
+XRL2 LAD2 LAD1 AGND rhigh w=0.5u l=15.5u b=0
+XRL3 LAD3 LAD2 AGND rhigh w=0.5u l=15.5u b=0
+XRL4 LAD4 LAD3 AGND rhigh w=0.5u l=15.5u b=0
+XRL5 LAD5 LAD4 AGND rhigh w=0.5u l=15.5u b=0
+XRL6 LAD6 LAD5 AGND rhigh w=0.5u l=15.5u b=0
+XRL7 LAD7 LAD6 AGND rhigh w=0.5u l=15.5u b=0
+XRL8 LAD8 LAD7 AGND rhigh w=0.5u l=15.5u b=0
+XRL9 LAD9 LAD8 AGND rhigh w=0.5u l=15.5u b=0
+XRL10 TAPLO LAD9 AGND rhigh w=0.5u l=15.5u b=0
+XRL11 LAD11 TAPLO AGND rhigh w=0.5u l=15.5u b=0
+XRL12 LAD12 LAD11 AGND rhigh w=0.5u l=15.5u b=0
+XRL13 LAD13 LAD12 AGND rhigh w=0.5u l=15.5u b=0
+XRL14 LAD14 LAD13 AGND rhigh w=0.5u l=15.5u b=0
+XRL15 LAD15 LAD14 AGND rhigh w=0.5u l=15.5u b=0
+XRL16 LAD16 LAD15 AGND rhigh w=0.5u l=15.5u b=0
+XRL17 TAPHI LAD16 AGND rhigh w=0.5u l=15.5u b=0
+XRL18 LAD18 TAPHI AGND rhigh w=0.5u l=15.5u b=0
+XRL19 LAD19 LAD18 AGND rhigh w=0.5u l=15.5u b=0
+XRL20 LAD20 LAD19 AGND rhigh w=0.5u l=15.5u b=0
+XRL21 LAD21 LAD20 AGND rhigh w=0.5u l=15.5u b=0
+XRL22 LAD22 LAD21 AGND rhigh w=0.5u l=15.5u b=0
+XRL23 LAD23 LAD22 AGND rhigh w=0.5u l=15.5u b=0
+XRL24 VREF LAD23 AGND rhigh w=0.5u l=15.5u b=0
+
+* type II network
+XRZ VC CCN AGND rhigh w=0.5u l=125u b=0
+XCC CCN AGND cap_cmim w=216u l=216u
+XCP VC AGND cap_cmim w=36.5u l=36.5u
+
+* disable
+XMVCR VC ENB AGND AGND sg13_hv_nmos w=1u l=0.6u
+
+XCW VC AGND cparasitic c=100f
+.ends error_amp

@@ -1,0 +1,120 @@
+"""Figures of the converter benches, read from the waveforms that each deck writes.
+
+Run as `python3 -m kolsense.post BENCH` with SIGNOFF_DIR set to the run folder.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from kolsense import measure
+
+VOUT_TARGET = 3.3
+CYCLES = 10
+
+
+def clock_cycles(data, count=CYCLES):
+    edges = measure.rising_edges(data["time"], data["clk"], data["clk"].max() / 2)
+    return measure.last_cycles(edges, count)
+
+
+def steady(folder):
+    data = measure.read_wrdata(os.path.join(folder, "steady.dat"), ["clk", "vo", "il", "vi", "ii", "io"])
+    time = data["time"]
+    cycles = clock_cycles(data)
+    return {
+        "vout_err_pct": measure.deviation_pct(time, data["vo"], cycles, VOUT_TARGET),
+        "vout_drift_mv": 1e3 * abs(measure.drift(time, data["vo"], cycles)),
+        "vout_mean_v": measure.cycle_means(time, data["vo"], cycles).mean(),
+        "ipk_jitter_pct": measure.peak_jitter_pct(time, data["il"], cycles),
+        "il_peak_a": measure.cycle_peaks(time, data["il"], cycles).max(),
+        "efficiency_pct": measure.efficiency_pct(time, data["vi"], data["ii"], data["vo"], data["io"], cycles),
+    }
+
+
+def startup(folder):
+    data = measure.read_wrdata(os.path.join(folder, "startup.dat"), ["clk", "en", "vo", "vddc", "il"])
+    time = data["time"]
+    enable = measure.rising_edges(time, data["en"], data["en"].max() / 2)
+    if len(enable) != 1:
+        raise measure.MeasureError(f"{len(enable)} EN edges, one expected")
+    t_enable = enable[0]
+    settle = measure.settle_time(time, data["vo"], t_enable, VOUT_TARGET, 3, hold=20e-6)
+
+    # not settled: the whole run after EN, which fails the row
+    figures = {"settled": 0 if settle is None else 1}
+    figures["settle_us"] = 1e6 * (time[-1] - t_enable if settle is None else settle)
+
+    after = time >= t_enable
+    figures["vout_peak_v"] = data["vo"][after].max()
+    figures["vddc_min_v"] = data["vddc"][after].min()
+    figures["il_peak_a"] = data["il"][after].max()
+    figures["vout_end_drift_mv"] = 1e3 * abs(measure.drift(time, data["vo"], clock_cycles(data)))
+    return figures
+
+
+def load_step(folder):
+    """Ring ratio of the first (large) and the last (small) rising load step."""
+    data = measure.read_wrdata(os.path.join(folder, "load_step.dat"), ["clk", "vo", "io"])
+    time = data["time"]
+    edges = measure.rising_edges(time, data["clk"], data["clk"].max() / 2)
+
+    # load steps: 1 mA in 0.1 us or faster, after the start-up ramp of the load
+    events = [event for event in measure.step_events(time, data["io"], 1e4) if event[0] > 1e-6]
+    rising = [index for index, event in enumerate(events) if event[3] > event[2]]
+    if len(rising) < 2:
+        raise measure.MeasureError(f"{len(rising)} rising load steps, two expected")
+
+    ratios = []
+    for index in (rising[0], rising[-1]):
+        start = events[index][1]
+        end = events[index + 1][0] if index + 1 < len(events) else time[-1]
+        inside = edges[(edges >= start) & (edges <= end)]
+        cycles = list(zip(inside[:-1], inside[1:]))
+        if len(cycles) < 2 * CYCLES:
+            raise measure.MeasureError(f"only {len(cycles)} cycles after the step at {start:.3g} s")
+        ratios.append(measure.ring_ratio(time, data["vo"], start, cycles, cycles[-CYCLES:]))
+    return {"ring_ratio": ratios}
+
+
+def bias_current(folder):
+    data = measure.read_wrdata(os.path.join(folder, "bias_current.dat"), ["clk", "iddc", "isns"])
+    time = data["time"]
+    cycles = clock_cycles(data, 5)
+    start, end = cycles[0][0], cycles[-1][1]
+    supply = measure.mean_over(time, data["iddc"], start, end)
+
+    # the replica flows twice from the supply: mirror input and mirror output
+    sensed = measure.mean_over(time, data["isns"], start, end)
+    return {"supply_ua": 1e6 * (supply - 2 * sensed), "sensed_ua": 1e6 * sensed}
+
+
+BENCHES = {"steady": steady, "startup": startup, "load_step": load_step, "bias_current": bias_current}
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            if not np.isfinite(item):
+                raise measure.MeasureError(f"{name} is not finite")
+            lines.append(f"{name} = {item:.6g}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m kolsense.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        print(format_figures(BENCHES[argv[1]](folder)))
+    except measure.MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

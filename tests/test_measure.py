@@ -1,0 +1,230 @@
+import os
+
+import numpy as np
+import pytest
+
+from kolsense import measure, post
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 1e-6
+
+
+def clock(time, delay=0.1e-6):
+    phase = ((time - delay) % PERIOD) / PERIOD
+    return np.where(phase < 0.5, 1.2, 0.0)
+
+
+def grid(cycles, points=2000):
+    return np.linspace(0, cycles * PERIOD, cycles * points + 1)
+
+
+def cycles_of(time, count=10):
+    edges = measure.rising_edges(time, clock(time), 0.6)
+    return measure.last_cycles(edges, count)
+
+
+# edges and cycles
+
+def test_rising_edges_only_up():
+    time = grid(5)
+    edges = measure.rising_edges(time, clock(time), 0.6)
+    assert np.allclose(edges, 0.1e-6 + PERIOD * np.arange(5), atol=1e-9)
+
+
+def test_last_cycles_needs_enough_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.last_cycles(np.array([1e-6, 2e-6]), 10)
+
+
+# deviation, drift, peaks
+
+def test_deviation_known_ripple():
+    time = grid(15)
+    vout = 3.3 + 0.066 * np.sin(2 * np.pi * time / PERIOD)
+    assert measure.deviation_pct(time, vout, cycles_of(time), 3.3) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_deviation_low_and_high_both_seen():
+    time = grid(15)
+    low = 3.3 - 0.099 * (np.abs(time - 10.5e-6) < 0.1e-6)
+    high = 3.3 + 0.099 * (np.abs(time - 10.5e-6) < 0.1e-6)
+    for vout in (low, high):
+        assert measure.deviation_pct(time, vout, cycles_of(time), 3.3) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_drift_sign_and_size():
+    time = grid(15)
+    ripple = 0.02 * np.sin(2 * np.pi * time / PERIOD)
+    cycles = cycles_of(time)
+    rising = 3.3 + 300.0 * time + ripple
+    assert measure.drift(time, rising, cycles) == pytest.approx(3e-3, rel=0.02)
+    assert measure.drift(time, 6.6 - rising, cycles) == pytest.approx(-3e-3, rel=0.02)
+
+
+def test_peak_jitter_worst_step_in_either_order():
+    time = grid(15)
+    cycles = cycles_of(time)
+    for peaks in ([0.30] * 9 + [0.33], [0.33] + [0.30] * 9):
+        current = np.zeros_like(time)
+        for (start, end), peak in zip(cycles, peaks):
+            middle = (start + end) / 2
+            current += peak * np.clip(2 - 2 * np.abs(time - middle) / 0.3e-6, 0, 1)
+        expected = 100 * 0.03 / np.mean(peaks)
+        assert measure.peak_jitter_pct(time, current, cycles) == pytest.approx(expected, rel=1e-3)
+
+
+def test_peak_jitter_steady_is_zero():
+    time = grid(15)
+    current = 0.3 + 0.1 * np.sin(2 * np.pi * (time - 0.1e-6) / PERIOD)
+    assert measure.peak_jitter_pct(time, current, cycles_of(time)) == pytest.approx(0, abs=1e-3)
+
+
+# efficiency
+
+def test_efficiency_known_powers():
+    time = grid(15)
+    cycles = cycles_of(time)
+    v_in = np.full_like(time, 2.0)
+    i_in = 0.1 + 0.05 * np.sin(2 * np.pi * time / PERIOD)
+    v_out = np.full_like(time, 3.3)
+    i_out = np.full_like(time, 0.05)
+    assert measure.efficiency_pct(time, v_in, i_in, v_out, i_out, cycles) == pytest.approx(82.5, rel=1e-3)
+
+
+def test_efficiency_refuses_wrong_sign():
+    time = grid(15)
+    ones = np.ones_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency_pct(time, 2 * ones, -0.1 * ones, 3.3 * ones, 0.05 * ones, cycles_of(time))
+
+
+# settling
+
+def test_settle_time_exponential():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = np.where(time < 10e-6, 1.5, 3.3 - 1.8 * np.exp(-(time - 10e-6) / 10e-6))
+    expected = 10e-6 * np.log(1.8 / (0.03 * 3.3))
+    assert measure.settle_time(time, vout, 10e-6, 3.3, 3, 20e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_from_above():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = 3.3 + 0.5 * np.exp(-time / 10e-6)
+    expected = 10e-6 * np.log(0.5 / (0.03 * 3.3))
+    assert measure.settle_time(time, vout, 0, 3.3, 3, 20e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_never_or_too_late():
+    time = np.linspace(0, 100e-6, 10001)
+    assert measure.settle_time(time, np.full_like(time, 3.0), 0, 3.3, 3, 20e-6) is None
+    late = np.where(time < 90e-6, 3.0, 3.3)
+    assert measure.settle_time(time, late, 0, 3.3, 3, 20e-6) is None
+
+
+# ring ratio
+
+def step_response(time, t_step, depth, overshoot):
+    after = np.clip(time - t_step, 0, None)
+    shape = -depth * np.exp(-after / 5e-6) * np.cos(2 * np.pi * after / 40e-6)
+    shape[time < t_step] = 0
+    bump = overshoot * np.exp(-(((time - t_step - 25e-6) / 4e-6) ** 2))
+    return 3.3 + shape + bump
+
+
+def test_ring_ratio_known():
+    time = grid(80, 400)
+    t_step = 5.1e-6
+    edges = measure.rising_edges(time, clock(time), 0.6)
+    after = edges[edges >= t_step]
+    cycles_after = list(zip(after[:-1], after[1:]))
+    final = measure.last_cycles(edges, 10)
+    flat = 3.3 - 0.1 * np.exp(-(((time - 8e-6) / 2e-6) ** 2))
+    peaked = flat + 0.05 * np.exp(-(((time - 30e-6) / 3e-6) ** 2))
+    assert measure.ring_ratio(time, flat, t_step, cycles_after, final) == pytest.approx(0, abs=0.01)
+    assert measure.ring_ratio(time, peaked, t_step, cycles_after, final) == pytest.approx(0.5, rel=0.05)
+
+
+def test_ring_ratio_needs_undershoot():
+    time = grid(40, 400)
+    edges = measure.rising_edges(time, clock(time), 0.6)
+    cycles = list(zip(edges[:-1], edges[1:]))
+    with pytest.raises(measure.MeasureError):
+        measure.ring_ratio(time, np.full_like(time, 3.3), 0, cycles, cycles[-10:])
+
+
+# input files
+
+@pytest.mark.parametrize("name", ["garbled.dat", "missing_column.dat", "nan_value.dat", "absent.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name), ["clk", "vo"])
+
+
+def test_post_fails_on_empty_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "steady"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_post_refuses_nan():
+    with pytest.raises(measure.MeasureError):
+        post.format_figures({"x": float("nan")})
+
+
+def test_post_steady_end_to_end(tmp_path, monkeypatch, capsys):
+    time = grid(20)
+    columns = {
+        "clk": clock(time),
+        "vo": 3.3 + 0.033 * np.sin(2 * np.pi * time / PERIOD),
+        "il": 0.2 + 0.1 * np.sin(2 * np.pi * (time - 0.1e-6) / PERIOD),
+        "vi": np.full_like(time, 2.0),
+        "ii": np.full_like(time, 0.1),
+        "io": np.full_like(time, 0.05),
+    }
+    table = np.column_stack([time, *columns.values()])
+    header = " ".join(["time", *columns])
+    np.savetxt(tmp_path / "steady.dat", table, header=header, comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "steady"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vout_err_pct"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(printed["efficiency_pct"]) == pytest.approx(82.5, rel=1e-3)
+    assert float(printed["il_peak_a"]) == pytest.approx(0.3, rel=1e-3)
+
+
+# load steps
+
+def load_profile(time):
+    return np.interp(time, [0, 0.5e-6, 10e-6, 10.1e-6, 45e-6, 45.1e-6, 70e-6, 70.1e-6],
+                     [0, 0.01, 0.01, 0.1, 0.1, 0.08, 0.08, 0.1])
+
+
+def test_step_events_levels_and_order():
+    time = grid(100, 200)
+    events = [event for event in measure.step_events(time, load_profile(time), 1e4) if event[0] > 1e-6]
+    assert len(events) == 3
+    assert [round(event[0] * 1e6) for event in events] == [10, 45, 70]
+    assert events[0][3] > events[0][2] and events[1][3] < events[1][2]
+
+
+def test_post_load_step_two_ratios(tmp_path, monkeypatch, capsys):
+    time = grid(100, 200)
+    vout = (3.3 - 0.1 * np.exp(-(((time - 14e-6) / 2e-6) ** 2))
+            + 0.025 * np.exp(-(((time - 25e-6) / 3e-6) ** 2))
+            - 0.02 * np.exp(-(((time - 74e-6) / 2e-6) ** 2))
+            + 0.01 * np.exp(-(((time - 82e-6) / 2e-6) ** 2)))
+    table = np.column_stack([time, clock(time), vout, load_profile(time)])
+    np.savetxt(tmp_path / "load_step.dat", table, header="time clk vo io", comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "load_step"]) == 0
+    ratios = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert ratios == pytest.approx([0.25, 0.5], rel=0.1)
+
+
+def test_post_load_step_needs_two_steps(tmp_path, monkeypatch):
+    time = grid(60, 200)
+    load = np.interp(time, [0, 0.5e-6, 10e-6, 10.1e-6], [0, 0.01, 0.01, 0.1])
+    table = np.column_stack([time, clock(time), np.full_like(time, 3.3), load])
+    np.savetxt(tmp_path / "load_step.dat", table, header="time clk vo io", comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "load_step"]) == 1
