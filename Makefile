@@ -33,7 +33,7 @@ signoff:
 	exit $${status:-0}
 
 power-up:
-	$(SIGNOFF) sim benches/extra.toml power_up --corner tt,ss_cold,ff_hot --out build/power_up
+	$(SIGNOFF) sim benches/extra.toml power_up --corner tt,ss_cold,ff_hot --at vdd=2.4 --out build/power_up
 
 # block testbenches at the three corners
 blocks:

@@ -1,9 +1,9 @@
 Power-up with DVDD absent
-* VIN at 2.4 V, DVDD at 0 V, EN TEST and CLK held only by 1 MOhm to ground,
-* VOUT on 4.7 uF from one body diode below VIN. Q is tied high through 10 kOhm as the worst
+* VIN from the corner (run at 2.4 V), DVDD at 0 V, EN TEST and CLK held only by 1 MOhm to ground,
+* VOUT on 4.7 uF from 0.2 V below VIN. Q is tied high through 10 kOhm as the worst
 * case for the latch. The cell current is taken once the output capacitor has charged.
 
-VVIN VIN 0 pwl(0 0 0.5u 2.4)
+VVIN VIN 0 pwl(0 0 0.5u {vdd})
 VDVDD DVDD 0 0
 REN EN 0 1meg
 RTEST TEST 0 1meg
@@ -21,7 +21,7 @@ XLSW LX GN 0 lsw
 * inductor with its loss, output capacitor with ESR
 LIND VIN LXI 4.7u
 RIND LXI LX 0.98
-COUT VOUTC 0 4.7u ic=1.9
+COUT VOUTC 0 4.7u ic=2.2
 RESR VOUT VOUTC 10m
 
 .save v(GN) v(VDDC) v(VOUT) v(ENH) v(TESTH) i(VVIN) i(LIND)

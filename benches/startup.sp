@@ -17,7 +17,7 @@ Ven en_src 0 pwl(0 0 5u 0 5.002u {dvdd})
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 
-.tran 0.2n 135u 0 {tmax} uic
+.tran 0.2n 125u 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -2,7 +2,7 @@ boost converter in steady state from initial conditions
 
 * Settings for the converter runs: the operating point does not converge, so the run starts from
 * all sources at 0 V (uic); steps are held under 0.5 ns and taken with first-order gear, which
-* keeps the body-diode edges of LX from ending the run with 'timestep too small'.
+* keeps most body-diode edges of LX from ending the run with 'timestep too small'.
 .options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
 
 .param iload=0.05
@@ -28,8 +28,8 @@ Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 
 .ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
 .ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
 
-.param tmax=0.5n
-.tran 0.2n {tstop} 0 {tmax} uic
+.param tmax=0.25n
+.tran 0.1n {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale
