@@ -8,12 +8,12 @@ TYPICAL := build/typical
 
 all: typical
 
-# converter at typical: start-up at 1.6 V and 10 mA, steady state at 2.0 V and 50 mA
+# converter at typical: steady state at 2.0 V and 50 mA, then start-up at 1.6 V and 10 mA
 typical:
-	$(SIGNOFF) sim signoff/boost.toml startup --corner tt --at vdd=1.6 --at iload=0.01 --out $(TYPICAL)/startup
-	$(SIGNOFF) sim signoff/boost.toml steady --corner tt --at iload=0.05 --out $(TYPICAL)/steady
-	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/startup -name startup.dat | head -n 1) doc/img/startup_tt.png "start-up, tt, 1.6 V, 10 mA"
+	$(SIGNOFF) sim signoff/boost.toml steady --corner tt --at vdd=2.0 --at iload=0.05 --out $(TYPICAL)/steady
 	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/steady -name steady.dat | head -n 1) doc/img/steady_tt.png "steady state, tt, 2.0 V, 50 mA"
+	$(SIGNOFF) sim signoff/boost.toml startup --corner tt --at vdd=1.6 --at iload=0.01 --out $(TYPICAL)/startup
+	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/startup -name startup.dat | head -n 1) doc/img/startup_tt.png "start-up, tt, 1.6 V, 10 mA"
 
 check: test gate-length signoff
 

@@ -78,3 +78,20 @@ Converter testbenches
 - After EN the soft-start presets to FB. With EN rising while VOUT was still precharging, the
   soft-start sat at the low FB and the error amplifier pulled VC to 0 V. DVDD and EN now rise in
   0.1 us, before VDDC, so the EN-low reset never acts, and the soft-start node starts above VREF.
+- An ``.ic`` on VC and on the compensation node did not hold, because a cap_cmim has 55 mOhm in
+  series with its plate. With ``uic`` the inner plate node starts at 0 V and empties the node.
+  The testbenches set the inner node (``xcc.1``) too.
+- Even from a consistent start, runs stopped with 'timestep too small' at ordinary edges (the PWM
+  latch, the set pulse, the body-diode edge of LX), each time at another node and another time
+  when anything changed by a few percent. Every sg13_hv device carries five inner PSP nodes tied
+  through near-zero resistances, so a voltage tolerance of 1 uV on them can hardly be met.
+  vntol = 1 mV with reltol = 1e-3, abstol = 10 nA, chgtol = 1 fC, first-order gear and a 0.5 ns
+  step limit carried a 2.0 V, 50 mA run to 12 us; a 0.25 ns step limit carried it through 34 us.
+  The converter testbenches use these settings; the block testbenches keep reltol = 1e-4 with
+  vntol = 3 uV, which let all 24 sense_trim samples finish. Runs at other corners and loads still
+  stop part way (pending list).
+- The start-up run at tt (1.6 V, 10 mA) climbed at 20 mV/us under the low clamp, but the
+  soft-start kept rising at its own rate, so once VOUT_HIGH rose VC went straight to the high
+  clamp. The inductor then sat near 0.8 A, close to the 0.82 A where the cell delivers its most
+  power through the 0.98 Ohm loss, and VOUT rose at only 10 mV/us. The fix, still to be made, is
+  to hold the soft-start at FB while the low clamp acts.
