@@ -90,6 +90,10 @@ Converter testbenches
   The converter testbenches use these settings; the block testbenches keep reltol = 1e-4 with
   vntol = 3 uV, which let all 24 sense_trim samples finish. Runs at other corners and loads still
   stop part way (pending list).
+- With vntol = 3 uV added to the block settings, the 2.0 V, 50 mA steady run at tt stopped at
+  29.6 us instead of finishing its 34 us. That run is now 29 us long and ends before the stop;
+  its last ten cycles give the regulation_typ figure. This works round the simulator, not the
+  circuit, and holds only while nothing in the run changes.
 - The start-up run at tt (1.6 V, 10 mA) climbed at 20 mV/us under the low clamp, but the
   soft-start kept rising at its own rate, so once VOUT_HIGH rose VC went straight to the high
   clamp. The inductor then sat near 0.8 A, close to the 0.82 A where the cell delivers its most

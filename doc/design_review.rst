@@ -23,7 +23,7 @@ the cases C1 to C3 at the end. Status gives the latest figure and the run that m
      - hysteretic comparator drives the selector gates rail to rail, VIN side on at power-up,
        break-before-make changeover
      - startup row at every corner (vddc_min_v printed); crossing run at ss, -40 C, 2.4 V
-     - Built. The selector block run holds VDDC within 37 mV of the selected supply and switches up 0.14 to 0.18 V above VIN at the three corners. The start-up row is open (pending list).
+     - Built. The selector block run holds VDDC within 37 mV of the selected supply and switches up 0.14 to 0.18 V above VIN. In the CI start-up runs VDDC stayed at 1.545 V or above at 1.6 V input. The start-up row is open (pending list).
    * - R2
      - Error-amplifier wind-up at the end of start-up: about 9 % overshoot and 115 us settling
      - blocks
@@ -48,13 +48,13 @@ the cases C1 to C3 at the end. Status gives the latest figure and the run that m
      - margin
      - switch sized for Ron of at least 0.2 Ohm at every corner, residual offset 0.3 mV
      - gain_error row at ss_cold and ff_hot with mismatch samples
-     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim at mid codes gives at most 2.8 % gain error over 24 samples (block runs).
+     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim at mid codes gives at most 3.02 % gain error over 24 samples (CI run).
    * - R6
      - Keep-alive sink cannot flow and the loop saturates in each off-time
      - margin
      - off-time input bias near 0.15 V, sink off in the on-time, DC gain of 85 dB or more
      - gain_error row at 150 ns; recover_ns of the sense_trim bench (10 mA case)
-     - Built. recover_ns of sense_trim is 137 to 350 ns over samples and corners (block runs), which is later than the peak at 10 mA and 2.4 V; the amplifier DC gain is 78.6 dB at ff_hot against the 85 dB target (design notes).
+     - Built. recover_ns of sense_trim is 137 to 349 ns over samples and corners (CI run), which is later than the peak at 10 mA and 2.4 V; the amplifier DC gain is 78.6 dB at ff_hot against the 85 dB target (design notes).
    * - R7
      - Slope current missing from the bias budget; clock-reset ramp drops cycles at light load
      - can block bias_current
@@ -74,7 +74,7 @@ the cases C1 to C3 at the end. Status gives the latest figure and the run that m
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 20 to 25 s of CPU per simulated cycle of the converter (README).
+     - Measured: 17 to 25 s of CPU per simulated cycle of the converter; the CI run took 47 minutes on 8 cores, over the 30 minutes aimed at (README).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -88,7 +88,7 @@ the cases C1 to C3 at the end. Status gives the latest figure and the run that m
      - low clamp set as true peak current with the slope added back, at least 0.35 A at the worst
        corner
      - startup_100ma row (1.6 V, 100 mA, every corner)
-     - Built: the low clamp is 0.42 V (ss_cold) to 0.54 V. The startup_100ma row is open (pending list).
+     - The case holds: at ff_hot and 100 mA VOUT stalls at 1.73 V for the whole start-up run (CI run), with the low clamp at 0.42 to 0.54 V. Still open, startup_100ma row (pending list).
    * - C2
      - The 10 mA regulation row passes with a converter that has stopped, because the output
        capacitor alone holds VOUT within 3 % for 40 us
@@ -96,7 +96,7 @@ the cases C1 to C3 at the end. Status gives the latest figure and the run that m
      - steady and start-up runs must show a cycle-averaged drift under 3 mV over their last 10 us;
        the 10 mA steady run is 60 us long
      - steady_drift and startup_drift rows
-     - Built: steady_drift and startup_drift rows. The 10 mA steady run is 50 us long.
+     - Built: steady_drift and startup_drift rows; the 10 mA steady run is 50 us long. Both rows are open: drift up to 30 mV (CI run).
    * - C3
      - The fast VC sink clips the overshoot after a 10 to 100 mA step, so a poorly damped loop can
        still pass vloop_ring

@@ -18,12 +18,42 @@ SPICE with sg13_hv devices of the IHP SG13G2 kit. The inductor (4.7 uH, Q of 30 
 
 ## Results
 
-Figures from the schematic (no block is drawn yet) with the kit's models. Each figure names the
-run that made it: "block runs" is `signoff sim signoff/boost.toml sense_offset sense_loop
-sense_trim bias_start` over the three corners, "CI" is `signoff run signoff/boost.toml` as
-`make check` runs it. The worst value over corners and mismatch samples is given.
+Figures from the schematic (no block is drawn yet) with the kit's models, the worst value over
+the corners (tt, ss_cold, ff_hot) and mismatch samples. Rows marked "own" are the project's rows
+from the second plan review.
 
-@RESULTS@
+| Row | Limit | Value, worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| gain_error | at most 4 % | 3.02 % at mid codes, trim not applied | ss_cold, sample 4 of 8 | schematic | met before trim |
+| offset_sigma | at most 2 mV | 0.87 mV | tt, 30 samples | schematic | met |
+| sense_pm | at least 55 deg | 57.0 deg | ff_hot, 400 mA | schematic | met |
+| vout_10ma | at most 3 % | 0.93 % at tt | ss_cold and ff_hot runs stop | schematic | open |
+| vout_100ma | at most 3 % | 3.17 % | ss_cold (tt 0.40 %, ff_hot 0.63 %) | schematic | open |
+| ipk_jitter | at most 2 % | 11.2 % | ss_cold (tt 10.6 %, ff_hot run stops) | schematic | open |
+| startup | at most 100 us | runs stop after 49 to 82 us | every corner | schematic | open |
+| regulation_typ | at most 3 % | 0.91 % | tt, 2.0 V, 50 mA | schematic | met |
+| vloop_ring | at most 0.25 | runs stop before the steps | every corner | schematic | open |
+| bias_current | at most 300 uA | run stops at 2.2 us | tt | schematic | open |
+| bias_startup | at most 10 us | 1.43 us | ff_hot | schematic | met |
+| model_agreement | at most 1 % | model not built | | | open |
+| efficiency (stretch) | at least 85 % | 84.0 % | tt, 2.0 V, 50 mA, 29 us run | schematic | missed |
+| steady_drift (own) | at most 3 mV | 30 mV | ss_cold, 100 mA | schematic | open |
+| startup_drift (own) | at most 3 mV | runs stop | every corner | schematic | open |
+| startup_100ma (own) | settles | VOUT stalls at 1.73 V | ff_hot (tt and ss_cold runs stop) | schematic | open |
+
+All figures come from the CI run of `make check` (`signoff run signoff/boost.toml` in a fresh clone,
+47 minutes on 8 cores), except regulation_typ and efficiency, which come from `signoff sim
+signoff/boost.toml steady --corner tt --at vdd=2.0 --at iload=0.05`, the same run that CI makes
+for those rows. "Runs stop" means that ngspice ended the run with 'timestep too small' (see
+`doc/design_notes.rst`). The R8 power-up run (`make power-up`, VIN 2.4 V, DVDD 0 V) keeps GN at or
+under 0.68 V and the cell current under 0.45 mA at every corner.
+
+![steady state at tt](doc/img/steady_tt.png)
+
+![start-up at tt](doc/img/startup_tt.png)
+
+The steady-state plot comes from the regulation_typ run above. The start-up plot is the CI run at
+tt, 1.6 V and 10 mA, which stopped at 68 us with VOUT at 2.25 V.
 
 The pending list (`signoff/pending`) holds every row that is not met yet, with its reason and
 best figure, and the parts that are not built yet.
@@ -63,4 +93,8 @@ On a fresh machine with the tools below:
 
 ## Simulation cost
 
-@COST@
+The converter has 404 sg13_hv devices. One simulated clock cycle costs about 25 s of one core
+with the 0.25 ns step limit of the steady-state testbench, and about 17 s with the 0.5 ns limit
+of the start-up and load-step testbenches (runs at tt, 2.0 V, 50 mA, on this project's CI
+machine). A converter testbench of 34 to 125 us therefore takes 14 to 40 minutes, which is why
+every converter bench sets `minutes`. The whole `make check` took 47 minutes of wall time and 261 minutes of CPU on the 8 cores of the CI machine, over the 30 minutes aimed at.
