@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CIRCUITS := $(wildcard circuits/*.sp)
 TYPICAL := build/typical
 
-.PHONY: all typical check test gate-length signoff power-up blocks clean
+.PHONY: all typical check test gate-length signoff power-up startup-100ma blocks clean
 
 all: typical
 
@@ -34,6 +34,10 @@ signoff:
 
 power-up:
 	$(SIGNOFF) sim benches/extra.toml power_up --corner tt,ss_cold,ff_hot --at vdd=2.4 --out build/power_up
+
+# start-up into 100 mA at the three corners, about an hour of CPU each
+startup-100ma:
+	$(SIGNOFF) sim benches/extra.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at iload=0.1 --at tstop=152e-6 --out build/startup_100ma
 
 # block testbenches at the three corners
 blocks:

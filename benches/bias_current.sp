@@ -2,17 +2,21 @@ controller bias current at the 2.0 V, 50 mA operating point
 
 * The controller runs from its own 3.3 V source and the low-side driver from another, so gate
 * charge stays out of the figure. The replica flows from the controller supply and is metered to
-* be taken out. Selector and divider currents are metered and added.
-.options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
+* be taken out. Selector and divider currents are metered and added. The selector's VOUT input
+* rises with the controller source, because a selector whose VDDC starts at 0 V against a preset
+* VOUT stops the run at its first step.
+.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
 .param iload=0.05
 .param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*iload/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
-.param vc0={iavg0 + ripple0/2 + 0.25*duty0}
-.param vpre={vout0} tpre=4u
-.param tmax=0.5n
+* VC fitted to where the steady runs at 2.0 V and 50 mA, 1.6 V and 100 mA (tt) and 2.4 V and
+* 100 mA (ff_hot) settled, from the estimated peak current and duty
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.54*duty0 - 0.305}
+.param vpre={vout0}
+.param tmax=1n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
@@ -24,7 +28,7 @@ Rvouth vddc vouth 1k
 Vsns isns vsense 0
 Vdiv vout vdiv 0
 Vselin vin nselin 0
-Vselout vout nselout 0
+Vselout vddc nselout 0
 Xsel nselin nselout nseldd nselh 0 selector
 
 Vload vout nload 0
@@ -34,11 +38,15 @@ Ren en_src en 1k
 Xcore lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest
 + vddc vdrv vouth isns vsense vdiv boost_core
 
+* PMOS switch and its driver off at the start, as they are with VOUT preset. Left at 0 V, the
+* driver's inner nodes turn the switch on at the first step and the run stops there.
+.ic v(xcore.gp)={vpre} v(xcore.xhsdrv.n1)={vpre} v(xcore.xhsdrv.n3)={vpre}
+
 .ic v(xcore.vc)={vc0} v(xcore.xea.xcp.1)={vc0}
 .ic v(xcore.xea.ccn)={vc0} v(xcore.xea.xcc.1)={vc0}
 .ic v(xcore.xea.ss)=1.4 v(xcore.xea.xcss.1)=1.4
 
-.tran 0.2n 15u 0 {tmax} uic
+.tran 0.05n 15u 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -1,19 +1,21 @@
 boost converter load steps from steady state
 
 * Settings for the converter runs, as in the steady-state testbench.
-.options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
+.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
 * 10 to 100 mA at 10 us, down to 80 mA at 45 us, then 80 to 100 mA at 70 us; the small step
 * stays under the fast-sink threshold
 .param ilo=0.01 imid=0.08 ihi=0.1
 .param tlarge=10u tdown=45u tsmall=70u
-.param vout0=3.3 eff0=0.88
+.param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*ilo/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
-.param vc0={iavg0 + ripple0/2 + 0.25*duty0}
-.param vpre={vout0} tpre=4u
-.param tmax=0.5n
+* VC fitted to where the steady runs at 2.0 V and 50 mA, 1.6 V and 100 mA (tt) and 2.4 V and
+* 100 mA (ff_hot) settled, from the estimated peak current and duty
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.54*duty0 - 0.305}
+.param vpre={vout0}
+.param tmax=1n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
@@ -21,16 +23,20 @@ boost converter load steps from steady state
 Vstep vout nstep 0
 Istep nstep 0 pwl(0 0 0.5u {ilo} {tlarge} {ilo} {tlarge + 0.1u} {ihi} {tdown} {ihi} {tdown + 0.1u} {imid}
 + {tsmall} {imid} {tsmall + 0.1u} {ihi})
-Ven en_src 0 pwl(0 0 0.1u {dvdd})
+Ven en_src 0 {dvdd}
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
+
+* PMOS switch and its driver off at the start, as they are with VOUT preset. Left at 0 V, the
+* driver's inner nodes turn the switch on at the first step and the run stops there.
+.ic v(xdut.xcore.gp)={vpre} v(xdut.xcore.xhsdrv.n1)={vpre} v(xdut.xcore.xhsdrv.n3)={vpre}
 
 * loop states, on the capacitors and their inner nodes
 .ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}
 .ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
 .ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
 
-.tran 0.2n 100u 0 {tmax} uic
+.tran 0.05n 100u 0 {tmax} uic
 
 .control
 set wr_singlescale

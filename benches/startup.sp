@@ -1,34 +1,40 @@
 boost converter start-up from enable
 
 * Settings for the converter runs, as in the steady-state testbench.
-.options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
+.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
-.param iload=0.01
 * before enable VOUT sits one body diode below the cell
-.param vpre={vdd - 0.45} tpre=4u
-.param tmax=0.5n
+.param vpre={vdd - 0.45}
+.param tmax=1n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
 
 Vload vout nload 0
 Iload nload 0 pwl(0 0 0.5u {iload})
-Ven en_src 0 pwl(0 0 5u 0 5.002u {dvdd})
+Ven en_src 0 pwl(0 0 2u 0 2.002u {dvdd})
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 
-.tran 0.2n 125u 0 {tmax} uic
+* PMOS switch and its driver off at the start, as they are with VOUT preset. Left at 0 V, the
+* driver's inner nodes turn the switch on at the first step and the run stops there.
+.ic v(xdut.xcore.gp)={vpre} v(xdut.xcore.xhsdrv.n1)={vpre} v(xdut.xcore.xhsdrv.n3)={vpre}
+
+* EN at 2 us, the 100 us limit and the 20 us that the band must hold
+.param tstop=122u
+.tran 0.05n {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_src) v(en_src) v(vout) i(lbench) v(xdut.vddc)
+save v(clk_src) v(en_src) v(vout) i(lbench) v(xdut.vddc) v(xdut.xcore.gn)
 run
 let clk = v(clk_src)
 let en = v(en_src)
 let vo = v(vout)
 let vddc = v(xdut.vddc)
 let il = i(lbench)
-wrdata startup.dat clk en vo vddc il
+let gn = v(xdut.xcore.gn)
+wrdata startup.dat clk en vo vddc il gn
 .endc
 .end

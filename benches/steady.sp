@@ -1,36 +1,41 @@
 boost converter in steady state from initial conditions
 
-* Settings for the converter runs: the operating point does not converge, so the run starts from
-* all sources at 0 V (uic); steps are held under 0.25 ns and taken with first-order gear, which
-* keeps most body-diode edges of LX from ending the run with 'timestep too small'.
-.options reltol=1e-3 maxord=1 abstol=1e-8 trtol=3 gmin=1e-10 chgtol=1e-12 vntol=1e-3
+* Settings for the converter runs. The kit's compiled models have no voltage limiting, so a Newton
+* step across a whole switching edge never recovers: tight tolerances and a 1 ns step limit keep
+* the step small as each edge starts. The operating point does not converge, so the run starts
+* from its initial conditions (uic).
+.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
-.param iload=0.05
 .param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*iload/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
-.param vc0={iavg0 + ripple0/2 + 0.25*duty0}
-.param vpre={vout0} tpre=4u
-* The 50 mA run ends at 29 us, before the simulator stops it at 29.6 us (design notes).
-.param tstop={iload < 0.03 ? 50u : iload < 0.07 ? 29u : 34u}
+* VC fitted to where the steady runs at 2.0 V and 50 mA, 1.6 V and 100 mA (tt) and 2.4 V and
+* 100 mA (ff_hot) settled, from the estimated peak current and duty
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.54*duty0 - 0.305}
+.param vpre={vout0}
+.param tstop={iload < 0.03 ? 50u : 40u}
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
 
 Vload vout nload 0
-Iload nload 0 pwl(0 0 0.5u {iload})
-Ven en_src 0 pwl(0 0 0.1u {dvdd})
+Iload nload 0 {iload}
+Ven en_src 0 {dvdd}
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
+
+* PMOS switch and its driver off at the start, as they are with VOUT preset. Left at 0 V, the
+* driver's inner nodes turn the switch on at the first step and the run stops there.
+.ic v(xdut.xcore.gp)={vpre} v(xdut.xcore.xhsdrv.n1)={vpre} v(xdut.xcore.xhsdrv.n3)={vpre}
 
 * loop states, on the capacitors and their inner nodes
 .ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}
 .ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
 .ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
 
-.param tmax=0.25n
-.tran 0.1n {tstop} 0 {tmax} uic
+.param tmax=1n
+.tran 0.05n {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -48,14 +48,22 @@ XMSPI SP PB VDDC VDDC sg13_hv_pmos w=16u l=4u ng=2
 XMSPS SS Z SP VDDC sg13_hv_pmos w=2u l=0.5u
 XCSS SS AGND cap_cmim w=81.6u l=81.6u
 XMSSR SS ENB AGND AGND sg13_hv_nmos w=1u l=0.6u
+* soft-start hold
+* Half the clamp pair current is taken from SS, so SS stops and falls back
+* toward FB once the clamp takes more than about 0.3 uA.
+XMSSH SS NCL AGND AGND sg13_hv_nmos w=2u l=4u
 
 * clamp of VC
-XMCT CS PB VDDC VDDC sg13_hv_pmos w=20u l=4u ng=2
+* 1 uA tail and a 1:2 sink, so the clamp still absorbs the full 2 uA output
+* while it needs only about 1 uA of it when SS is held.
+XMCT CS PB VDDC VDDC sg13_hv_pmos w=8u l=4u
 XMCV AGND VC CS VDDC sg13_hv_pmos w=10u l=1u
 XMCR NCL VCLREF CS VDDC sg13_hv_pmos w=10u l=1u
+* The lower of VCLREF and VCLTRK sets the clamp.
+XMCD NCL VCLTRK CS VDDC sg13_hv_pmos w=10u l=1u
 XMNCL NCL NCL AGND AGND sg13_hv_nmos w=4u l=4u
-XMNCO VC NCL AGND AGND sg13_hv_nmos w=4u l=4u
-* anti-windup, a quarter of the clamp current taken from the capacitor node
+XMNCO VC NCL AGND AGND sg13_hv_nmos w=8u l=4u
+* anti-windup, a quarter of the clamp pair current taken from the capacitor node
 XMNAW CCN NCL AGND AGND sg13_hv_nmos w=1u l=4u
 
 * clamp reference
@@ -85,6 +93,27 @@ XRL21 LAD21 LAD20 AGND rhigh w=0.5u l=15.5u b=0
 XRL22 LAD22 LAD21 AGND rhigh w=0.5u l=15.5u b=0
 XRL23 LAD23 LAD22 AGND rhigh w=0.5u l=15.5u b=0
 XRL24 VREF LAD23 AGND rhigh w=0.5u l=15.5u b=0
+
+* clamp level that follows VDDC
+* VCLTRK = 0.53 VDDC - 0.41 V keeps the peak current inside what the sense
+* path reads at low VDDC (0.37 A against 0.46 A at 1.6 V), and passes the
+* ladder's high tap above VDDC 2.4 V. It sits about 35 mV above the wanted VC,
+* which is the clamp pair's offset when the soft-start hold balances it.
+XRTA VDDC TRKDIV AGND rhigh w=0.5u l=895u b=0
+XRTB TRKDIV AGND AGND rhigh w=0.5u l=345u b=0
+XRTC VREF TRKREF AGND rhigh w=0.5u l=403u b=0
+XRTD TRKREF AGND AGND rhigh w=0.5u l=248u b=0
+XRTI TRKREF TRKSUM AGND rhigh w=0.5u l=248u b=0
+XRTF TRKSUM VCLTRK AGND rhigh w=0.5u l=363u b=0
+XMTT TRKT PB VDDC VDDC sg13_hv_pmos w=8u l=4u
+XMTA TRKA TRKSUM TRKT TRKT sg13_hv_pmos w=4u l=2u
+XMTB TRKB TRKDIV TRKT TRKT sg13_hv_pmos w=4u l=2u
+XMTNA TRKA TRKA AGND AGND sg13_hv_nmos w=2u l=4u
+XMTNB TRKB TRKA AGND AGND sg13_hv_nmos w=2u l=4u
+* second stage at four times the first-stage density, for zero systematic offset
+XMTS VCLTRK TRKB AGND AGND sg13_hv_nmos w=8u l=4u
+XMTL VCLTRK PB VDDC VDDC sg13_hv_pmos w=16u l=4u
+XCTM VCLTRK TRKB cap_cmim w=18u l=18u
 
 * type II network
 XRZ VC CCN AGND rhigh w=0.5u l=125u b=0

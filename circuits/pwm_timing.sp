@@ -1,4 +1,4 @@
-* Set pulse, blanking, break-before-make and mode gating
+* Set pulse, maximum duty, blanking, break-before-make and mode gating
 
 .subckt pwm_timing_inv A Y VDDC AGND
 XP Y A VDDC VDDC sg13_hv_pmos w=2u l=0.5u
@@ -15,6 +15,14 @@ XN Y A AGND AGND sg13_hv_nmos w=4u l=0.6u
 XP Y A VDDC VDDC sg13_hv_pmos w=0.5u l=4u
 XN Y A AGND AGND sg13_hv_nmos w=0.5u l=4u
 .ends pwm_timing_slow
+
+* RC node receiver with its threshold near VDDC/2 at any supply, so the
+* maximum-duty delay holds from the 1.6 V cell to VOUT
+.subckt pwm_timing_mid A Y VDDC AGND
+* PMOS 2.4 times the NMOS width for equal drive
+XP Y A VDDC VDDC sg13_hv_pmos w=1.2u l=2u
+XN Y A AGND AGND sg13_hv_nmos w=0.5u l=2u
+.ends pwm_timing_mid
 
 * dead-time delay stage
 .subckt pwm_timing_dly A Y VDDC AGND
@@ -38,6 +46,15 @@ XNB MID1 B MID2 AGND sg13_hv_nmos w=3u l=0.6u
 XNC MID2 C AGND AGND sg13_hv_nmos w=3u l=0.6u
 .ends pwm_timing_nand3
 
+.subckt pwm_timing_nor3 A B C Y VDDC AGND
+XPA MID1 A VDDC VDDC sg13_hv_pmos w=6u l=0.5u
+XPB MID2 B MID1 VDDC sg13_hv_pmos w=6u l=0.5u
+XPC Y C MID2 VDDC sg13_hv_pmos w=6u l=0.5u
+XNA Y A AGND AGND sg13_hv_nmos w=1u l=0.6u
+XNB Y B AGND AGND sg13_hv_nmos w=1u l=0.6u
+XNC Y C AGND AGND sg13_hv_nmos w=1u l=0.6u
+.ends pwm_timing_nor3
+
 .subckt pwm_timing_nor2 A B Y VDDC AGND
 XPA MID A VDDC VDDC sg13_hv_pmos w=4u l=0.5u
 XPB Y B MID VDDC sg13_hv_pmos w=4u l=0.5u
@@ -56,6 +73,21 @@ XG1 CLKB CLKD SETPI VDDC AGND pwm_timing_nor2
 XI3 SETPI SETPB VDDC AGND pwm_timing_inv
 XI4 SETPB SETP VDDC AGND pwm_timing_buf
 
+* maximum duty
+* MAXD rises about 300 ns after the clock falls and drops with the delayed
+* clock at the end of the set pulse, so it leaves no gap before SETP takes over.
+* The RC time is near the half period, so the node is emptied by XMRST while
+* the clock is high and every delay starts from 0 V.
+XR3 CLKB MAXR AGND rppd w=0.5u l=980u b=0
+* 0.9 pF, kept small because every cycle charges it from VDDC
+XC3 MAXR AGND cap_cmim w=24.5u l=24.5u
+XMRST MAXR CLK AGND AGND sg13_hv_nmos w=1u l=0.6u
+XI20 MAXR LATEB VDDC AGND pwm_timing_mid
+* own copy of the delayed clock, so the set pulse keeps its load
+XI22 CLKR CLKDM VDDC AGND pwm_timing_slow
+XG12 CLKDM LATEB MAXD VDDC AGND pwm_timing_nor2
+XI21 MAXD MAXDB VDDC AGND pwm_timing_inv
+
 * gate sensing
 * GN is seen low below about 0.8 V (strong NMOS), GP is seen high above
 * about VDDC - 0.6 V (strong PMOS). Only then may the other switch close.
@@ -73,7 +105,7 @@ XI17 PSWOKB PSWOK VDDC AGND pwm_timing_dly
 
 * low-side request
 XI5 Q QB VDDC AGND pwm_timing_inv
-XG3 QB SETP ONREQ VDDC AGND pwm_timing_nor2
+XG3 QB SETP MAXD ONREQ VDDC AGND pwm_timing_nor3
 XG4 TEST ONREQ ONB VDDC AGND pwm_timing_nor2
 XI6 ONB ON VDDC AGND pwm_timing_inv
 XG5 EN PSWOK ON LSONB VDDC AGND pwm_timing_nand3
@@ -85,7 +117,7 @@ XI7 LSONB LSON VDDC AGND pwm_timing_buf
 XI8 TEST TESTB VDDC AGND pwm_timing_inv
 XG6 EN TESTB VOUTH MODEB VDDC AGND pwm_timing_nand3
 XI9 MODEB MODE VDDC AGND pwm_timing_inv
-XG7 Q SETPB OFFREQ VDDC AGND pwm_timing_nand2
+XG7 Q SETPB MAXDB OFFREQ VDDC AGND pwm_timing_nand3
 XG8 GNLO OFFREQ MODE PSONB VDDC AGND pwm_timing_nand3
 XI10 PSONB PSON VDDC AGND pwm_timing_buf
 

@@ -79,33 +79,39 @@ XMK SD ONB KA AGND sg13_hv_nmos w=2u l=0.6u
 XRK KA AGND AGND rppd w=1u l=57u b=0
 
 * replica cascode
-XMC PC VG SD AGND sg13_hv_nmos w=40u l=0.6u ng=4
+* At VDDC = 1.6 V it runs in triode with its gate near the rail. Any wider
+* gains little range and lowers VG at 3.3 V, which costs amplifier gain hot.
+XMC PC VG SD AGND sg13_hv_nmos w=120u l=0.6u ng=12
 
 * cascoded mirror
 * XRM (600 Ohm) puts 0.12 to 0.24 V across XMM1 at 200 to 400 uA, which
 * biases the cascodes without a separate branch.
-XMM1 MX PG VDDC VDDC sg13_hv_pmos w=225.6u l=1u ng=24
-XMM2 PG PC MX VDDC sg13_hv_pmos w=240u l=0.5u ng=24
+* At VDDC = 1.6 V the gate drop of XMM1 plus the drop on XRM leaves PC
+* just above the switch drain, so the widths keep that gate drop low.
+XMM1 MX PG VDDC VDDC sg13_hv_pmos w=338.4u l=1u ng=36
+XMM2 PG PC MX VDDC sg13_hv_pmos w=360u l=0.5u ng=36
 XRM PG PC AGND rppd w=10u l=23u b=0
-XMM3 MY PG VDDC VDDC sg13_hv_pmos w=240u l=1u ng=24
-XMM4 OUT PC MY VDDC sg13_hv_pmos w=240u l=0.5u ng=24
+XMM3 MY PG VDDC VDDC sg13_hv_pmos w=360u l=1u ng=36
+XMM4 OUT PC MY VDDC sg13_hv_pmos w=360u l=0.5u ng=36
 
 * gain trim
 * 0.4 % units of the output device in the input leg. A unit is in while its
 * bit is low, so a higher code gives a higher gain.
-XMG0 TR0 PG VDDC VDDC sg13_hv_pmos w=0.96u l=1u m=1
-XMG1 TR1 PG VDDC VDDC sg13_hv_pmos w=0.96u l=1u m=2
-XMG2 TR2 PG VDDC VDDC sg13_hv_pmos w=0.96u l=1u m=4
-XMG3 TR3 PG VDDC VDDC sg13_hv_pmos w=0.96u l=1u m=8
-XMG4 TR4 PG VDDC VDDC sg13_hv_pmos w=0.96u l=1u m=16
-XMH0 MX TGN0 TR0 VDDC sg13_hv_pmos w=2u l=0.5u
-XMH1 MX TGN1 TR1 VDDC sg13_hv_pmos w=2u l=0.5u
-XMH2 MX TGN2 TR2 VDDC sg13_hv_pmos w=2u l=0.5u
-XMH3 MX TGN3 TR3 VDDC sg13_hv_pmos w=4u l=0.5u
-XMH4 MX TGN4 TR4 VDDC sg13_hv_pmos w=8u l=0.5u
+XMG0 TR0 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=1
+XMG1 TR1 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=2
+XMG2 TR2 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=4
+XMG3 TR3 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=8
+XMG4 TR4 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=16
+XMH0 MX TGN0 TR0 VDDC sg13_hv_pmos w=3u l=0.5u
+XMH1 MX TGN1 TR1 VDDC sg13_hv_pmos w=3u l=0.5u
+XMH2 MX TGN2 TR2 VDDC sg13_hv_pmos w=3u l=0.5u
+XMH3 MX TGN3 TR3 VDDC sg13_hv_pmos w=6u l=0.5u
+XMH4 MX TGN4 TR4 VDDC sg13_hv_pmos w=12u l=0.5u
 
 * output select
-XMQ1 OUT TESTB ISNS AGND sg13_hv_nmos w=10u l=0.6u
+* XMQ1 has only VDDC less ISNS as gate drive in start-up, 1.1 V at 1.6 V
+* and 0.45 A. Much narrower, its drop rather than VG sets the readable current.
+XMQ1 OUT TESTB ISNS AGND sg13_hv_nmos w=60u l=0.6u ng=6
 XMQ2 OUT TEST ATEST AGND sg13_hv_nmos w=10u l=0.6u
 XMTP TESTB TEST VDDC VDDC sg13_hv_pmos w=1u l=0.5u
 XMTN TESTB TEST AGND AGND sg13_hv_nmos w=1u l=0.6u

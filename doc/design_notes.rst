@@ -26,6 +26,23 @@ Sense path
   another. Removing or resizing the switch fingers inside the sense core moved the failure, so it
   is numerical. Loosening abstol to 1 nA and chgtol to 1 fC removes it (see the simulator
   settings below).
+- In start-up, with GN and VDDC at the cell's 1.6 V, the replica followed the switch current only
+  to 0.29 A at ss_cold and 0.33 A at tt, under the high clamp. The limit was the 10 um output
+  select NMOS, whose gate drive is only VDDC less ISNS, and not the cascode gate: widening the
+  replica cascode alone left 0.29 A. XMQ1 is 60 um now and the mirror 1.5 times wider, which gives
+  0.46 A at ss_cold and 0.47 A at tt (blk_sense_range).
+- A PMOS beside XMQ1 did nothing below VDDC 2 V, because it is off while OUT is under its
+  threshold, so it was left out.
+- A 160 um replica cascode lowered VG at 3.3 V and cost 10.6 dB of amplifier gain at ff_hot for
+  about 10 mA more range. It is 120 um. At L = 1 um the replica recovered in 305 to 317 ns
+  instead of about 250 ns, so L stays at 0.6 um.
+- A 400 Ohm XRM instead of 600 Ohm gave 40 mA more range, but XMM1 then left saturation at 200 mA
+  and the untrimmed gain error at ff_hot rose to 1.47 %. The mirror was widened instead.
+- A lower folding-cascode bias (shorter XRB1) cut the gain and the loop margin (53.6 degrees at
+  ff_hot), so it was not taken. The amplifier's DC gain at ff_hot is now 70.6 dB (78.6 dB before),
+  which the planned regulated cascode has to win back.
+- The readable-range sweep read 0 A at ff_hot and 3.3 V when it started at 50 mA, because the
+  offset alone is 5.5 % of 50 mA. It starts at 200 mA, the bottom of the gain range.
 
 Power stage, timing and selector
 --------------------------------
@@ -62,6 +79,23 @@ Control loop
   own branch, mirrored into an NMOS sink on VCMD.
 - The ramp capacitor did not reset at VDDC 1.6 V and ss_cold, because an NMOS alone cannot pass
   0.9 V there. It is a transmission gate now.
+- In start-up the high clamp commanded about 0.65 A while the sense path read only 0.29 to
+  0.33 A at VDDC 1.6 V, so the comparator never tripped and the on-time ran to the set pulse
+  (duty 0.94). The clamp now also follows VDDC (VCLTRK, about 0.37 A at 1.6 V rising to the
+  ladder's high tap above 2.4 V), and pwm_timing ends the on-time at the latest near 0.8 of the
+  period.
+- The first maximum-duty RC time was longer than the half period, so the node never settled and
+  the on-time ended at 0.66. XMRST empties the node while CLK is high.
+- Hanging the maximum-duty gate on the set pulse's delayed clock slowed the set pulse from 49 to
+  54 ns. The maximum-duty path has its own receiver (XI22).
+- A 1/9 soft-start hold mirror cancelled less than the charging current, so the soft-start kept
+  rising at 3 mV/us under the clamp. The clamp tail is 1 uA with a 1:2 sink and the hold takes
+  half the pair current. VC then sits 30 to 50 mV below its reference, so VCLTRK is set 35 mV
+  high.
+- At VDDC 1.6 V and ss_cold the amplifier's level shifters run out of headroom and cannot push VC
+  to the clamp, so the hold never acts and the soft-start still runs 230 to 340 mV ahead of FB.
+  Elsewhere it runs 50 to 160 mV ahead, because the hold acts only after the compensation
+  capacitor has charged through RZ (about 24 us). This is still open.
 
 Converter testbenches
 ---------------------
@@ -87,15 +121,43 @@ Converter testbenches
   through near-zero resistances, so a voltage tolerance of 1 uV on them can hardly be met.
   vntol = 1 mV with reltol = 1e-3, abstol = 10 nA, chgtol = 1 fC, first-order gear and a 0.5 ns
   step limit carried a 2.0 V, 50 mA run to 12 us; a 0.25 ns step limit carried it through 34 us.
-  The converter testbenches use these settings; the block testbenches keep reltol = 1e-4 with
-  vntol = 3 uV, which let all 24 sense_trim samples finish. Runs at other corners and loads still
-  stop part way (pending list).
+  The block testbenches keep reltol = 1e-4 with vntol = 3 uV, which let all 24 sense_trim
+  samples finish. Runs at other corners and loads still stopped part way.
 - With vntol = 3 uV added to the block settings, the 2.0 V, 50 mA steady run at tt stopped at
-  29.6 us instead of finishing its 34 us. That run is now 29 us long and ends before the stop;
-  its last ten cycles give the regulation_typ figure. This works round the simulator, not the
-  circuit, and holds only while nothing in the run changes.
+  29.6 us instead of finishing its 34 us. Cutting the run to 29 us only worked round the stop, so
+  the settings below replaced both.
 - The start-up run at tt (1.6 V, 10 mA) climbed at 20 mV/us under the low clamp, but the
   soft-start kept rising at its own rate, so once VOUT_HIGH rose VC went straight to the high
   clamp. The inductor then sat near 0.8 A, close to the 0.82 A where the cell delivers its most
   power through the 0.98 Ohm loss, and VOUT rose at only 10 mV/us. The fix, still to be made, is
   to hold the soft-start at FB while the low clamp acts.
+- Every stop showed 12 to 14 failed retries of 101 Newton iterations. The kit's compiled PSP and
+  r3_cmc models have no voltage limiting, and after a failed step ngspice retries from the failed
+  iterate, so a step that spans a whole switching edge never recovers. Tight tolerances keep the
+  step small as an edge starts: every converter testbench now has ``.options method=trap
+  maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12`` on its own line
+  with a 1 ns step limit.
+- The switched precharge carried 5.6 to 7.8 A when it opened, and most stops fell in or just after
+  it. The output capacitor is now preset by ``.ic`` and the clock starts at 1.1 us.
+- The first preset put both plates of the output capacitor at 3.3 V, so the capacitor started
+  empty and VOUT fell to 0 V through the ESR at the first step. A 10 mA steady run at ss_cold then
+  ran 50 us with VOUT near 0.9 V. Only the top plate is preset now.
+- With VOUT preset and the PMOS gate at 0 V, the PMOS switch shorts LX to VOUT at the first step,
+  and the run stops there. The gate is preset at VOUT.
+- With the gate preset but the inner nodes of hs_driver at 0 V, the driver's output NMOS turns
+  on for the first picoseconds and pulls the gate down. Whether a run survived its first step
+  then depended on the first step size: the tt steady run passed with a 0.1 ns print step and
+  stopped with 0.2 ns or 0.01 ns, always in the first femtoseconds. Presetting the driver's inner
+  nodes at VOUT let every first step from 0.01 to 0.15 ns through, and the converter testbenches
+  use 0.05 ns. With that, the first 0.3 us of every converter testbench ran at every corner. A
+  preset of VDDC at VOUT as well made every start fail, because the controller's inner nodes then
+  start far from their state.
+- In the bias-current testbench the selector's VOUT input met the preset VOUT while its VDDC
+  started at 0 V, and the run stopped at its first step. That input now comes from the controller
+  source, which is what it sees in steady state.
+- With the preset output capacitor, VDDC rose from VOUT within nanoseconds, while DVDD and EN
+  still ramped over 0.1 us. The error amplifier's EN-low reset then emptied the preset VC in
+  20 ns, and before the clock started at 1.1 us the PMOS switch, on in the off-state, drove the
+  inductor to -0.36 A from VOUT into the cell. The 100 mA steady run at ss_cold lost 0.26 V of
+  VOUT and was still recovering after 36 us. DVDD, EN and the reference are now up from the start,
+  VIN rises in 20 ns and the clock starts at 0.2 us, and VC holds its preset.

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, each working
-concrete cases through it by hand. The table keeps every fault that they could show, with the fix
-that the plan now carries and the run or test that covers it. A second reading of the plan added
-the cases C1 to C3 at the end. Status gives the latest figure and the run that made it.
+The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3 of its second
+reading) and in the first cut of the circuit (D1 to D7), with the fix that the design now carries
+and the run or test that covers it. Status gives the latest figure and the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +104,57 @@ the cases C1 to C3 at the end. Status gives the latest figure and the run that m
        and prints both ratios against the same limit
      - vloop_ring row (two ring_ratio values a run)
      - Built: load_step prints both ratios. The vloop_ring row is open (pending list).
+   * - D1
+     - Converter runs stop with 'timestep too small' at ordinary switching edges and in the
+       testbench precharge, so most converter rows print no figure
+     - blocks
+     - ``.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7
+       gmin=1e-12`` with a 1 ns step limit in every converter testbench; VOUT preset by ``.ic`` on
+       the output capacitor with the PMOS switch and its driver preset off; DVDD, EN and the
+       reference up from the start, clock from 0.2 us
+     - every converter row printing its figure at every corner; seconds per microsecond and CI
+       time in the README
+     - Partly met. Every converter testbench runs its first 0.3 us at every corner, and the steady, load-step and bias-current runs tried since finished (``signoff sim``). Start-up runs still stop at a low-side turn-off edge, after 68 to 92 us (pending list).
+   * - D2
+     - Start-up stalls at the set-pulse duty, because the sense path cannot read the high-clamp
+       current while VDDC is low
+     - blocks
+     - maximum duty near 0.8 in pwm_timing; a VC clamp that follows VDDC (about 0.37 A at 1.6 V up
+       to the full clamp above 2.4 V); a wider output select and mirror in the sense core
+     - startup row at every corner with il_peak_a and duty_max printed; readable current against
+       VDDC at ss_cold and tt (``blk_sense_range``)
+     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``). In the start-up runs VOUT rises without a stall (3.08 V at 68 us at tt, ``signoff sim``).
+   * - D3
+     - The offset trim step follows temperature and the amplifier's gain falls hot
+     - margin
+     - an offset step that holds over temperature and a regulated cascode
+     - gain_error after trim at ss_cold and ff_hot; the step printed at -40, 27 and 125 C
+     - Open. The step is 0.17, 0.22 and 0.30 mV at ss_cold, tt and ff_hot (``blk_sense_steps``), and the amplifier's DC gain at ff_hot is 70.6 dB after the D2 change to the sense core.
+   * - D4
+     - The gain testbench measures three dies with an ideal bias, untrimmed
+     - evidence
+     - one die stepped through 200, 300 and 400 mA with the trim procedure in one session
+     - gain_error row
+     - Open (pending list, trim procedure).
+   * - D5
+     - Sense-loop phase margin of 57 degrees at ff_hot leaves nothing for the wiring of the
+       drawn core (54.8 degrees with 50 fF on five nodes)
+     - blocks sense_pm on the extracted core
+     - at least 65 degrees on the schematic at every corner
+     - sense_pm row
+     - Open. sense_loop gives 57.5 degrees at ff_hot after the D2 change (60.6 at tt, 62.2 at ss_cold).
+   * - D6
+     - TEST mode has no current limit: with TEST and EN high at 2.4 V the switch stays on and
+       about 1.9 A flows through the bench inductor
+     - can destroy the part
+     - TEST acts only while EN is low, and the switch follows CLK in TEST
+     - a run with TEST and EN high at 2.4 V next to the power-up run
+     - Open, not built yet.
+   * - D7
+     - ipk_jitter of 10.6 to 11.2 % points at erratic tripping; the replica recovers after the
+       peak at 2.4 V and 10 mA; the efficiency window includes VOUT drift
+     - margin
+     - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
+       without drift
+     - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
+     - Open. ipk_jitter reads 0.11 % at tt and 5.8 % at ss_cold at 1.6 V and 100 mA after the D1 and D2 changes (``signoff sim``).

@@ -78,6 +78,24 @@ def cycle_peaks(time, signal, cycles):
     return np.array([window(time, signal, start, end)[1].max() for start, end in cycles])
 
 
+def time_above(time, signal, threshold):
+    """Time that signal spends above threshold, with crossings interpolated between samples."""
+    before, after = signal[:-1] - threshold, signal[1:] - threshold
+    step = np.diff(time)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rising = np.where(after > before, after / (after - before), 0.0)
+        falling = np.where(before > after, before / (before - after), 0.0)
+    share = np.select([(before >= 0) & (after >= 0), (before < 0) & (after >= 0), (before >= 0) & (after < 0)],
+                      [1.0, rising, falling], 0.0)
+    return float(np.sum(share * step))
+
+
+def cycle_duties(time, signal, threshold, cycles):
+    """Share of each cycle that signal spends above threshold."""
+    return np.array([time_above(*window(time, signal, start, end), threshold) / (end - start)
+                     for start, end in cycles])
+
+
 def deviation_pct(time, signal, cycles, target):
     """Largest deviation of signal from target over the cycles, in percent of target."""
     start, end = cycles[0][0], cycles[-1][1]

@@ -34,7 +34,7 @@ def steady(folder):
 
 
 def startup(folder):
-    data = measure.read_wrdata(os.path.join(folder, "startup.dat"), ["clk", "en", "vo", "vddc", "il"])
+    data = measure.read_wrdata(os.path.join(folder, "startup.dat"), ["clk", "en", "vo", "vddc", "il", "gn"])
     time = data["time"]
     enable = measure.rising_edges(time, data["en"], data["en"].max() / 2)
     if len(enable) != 1:
@@ -50,6 +50,14 @@ def startup(folder):
     figures["vout_peak_v"] = data["vo"][after].max()
     figures["vddc_min_v"] = data["vddc"][after].min()
     figures["il_peak_a"] = data["il"][after].max()
+
+    # the low-side driver runs from VDDC, so its gate is high above half of VDDC
+    edges = measure.rising_edges(time, data["clk"], data["clk"].max() / 2)
+    edges = edges[edges >= t_enable]
+    if len(edges) < 2:
+        raise measure.MeasureError("no whole clock cycle after EN")
+    gate = data["gn"] - data["vddc"] / 2
+    figures["duty_max"] = measure.cycle_duties(time, gate, 0.0, list(zip(edges[:-1], edges[1:]))).max()
     figures["vout_end_drift_mv"] = 1e3 * abs(measure.drift(time, data["vo"], clock_cycles(data)))
     return figures
 

@@ -79,6 +79,43 @@ def test_peak_jitter_steady_is_zero():
     assert measure.peak_jitter_pct(time, current, cycles_of(time)) == pytest.approx(0, abs=1e-3)
 
 
+# duty
+
+def gate(time, duties, delay=0.1e-6):
+    """A 0 to 3.3 V gate with 2 ns edges that rises at each clock edge and stays high for the cycle's duty."""
+    start = np.floor((time - delay) / PERIOD)
+    index = np.clip(start.astype(int), 0, len(duties) - 1)
+    phase = time - delay - start * PERIOD
+    high = np.array(duties)[index] * PERIOD
+    level = np.clip(phase / 2e-9, 0, 1) * np.clip((high - phase) / 2e-9 + 0.5, 0, 1)
+    return np.where(time < delay, 0.0, 3.3 * level)
+
+
+def test_cycle_duties_known():
+    time = grid(16, 20000)
+    duties = [0.3] * 12 + [0.8] * 3
+    found = measure.cycle_duties(time, gate(time, duties), 1.65, cycles_of(time))
+    assert found == pytest.approx(duties[-10:], abs=2e-3)
+
+
+def test_cycle_duties_not_inverted():
+    time = grid(16, 20000)
+    found = measure.cycle_duties(time, 3.3 - gate(time, [0.3] * 15), 1.65, cycles_of(time))
+    assert found == pytest.approx([0.7] * 10, abs=2e-3)
+
+
+def test_cycle_duties_worst_in_either_order():
+    time = grid(16, 20000)
+    for duties in ([0.4] * 14 + [0.9], [0.4] * 5 + [0.9] + [0.4] * 9):
+        assert measure.cycle_duties(time, gate(time, duties), 1.65, cycles_of(time)).max() == pytest.approx(0.9, abs=2e-3)
+
+
+def test_time_above_coarse_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.time_above(time, np.array([0.0, 2.0, 2.0, 0.0]), 1.0) == pytest.approx(2.0)
+    assert measure.time_above(time, np.array([2.0, 0.0, 0.0, 2.0]), 1.0) == pytest.approx(1.0)
+
+
 # efficiency
 
 def test_efficiency_known_powers():
@@ -228,3 +265,43 @@ def test_post_load_step_needs_two_steps(tmp_path, monkeypatch):
     np.savetxt(tmp_path / "load_step.dat", table, header="time clk vo io", comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "load_step"]) == 1
+
+
+# start-up
+
+def startup_columns(time, duties):
+    vddc = np.interp(time, [0, 20e-6, 30e-6], [1.6, 1.6, 3.3])
+    return {
+        "clk": clock(time),
+        "en": np.where(time > 2e-6, 1.2, 0.0),
+        "vo": np.interp(time, [0, 2e-6, 40e-6], [1.15, 1.15, 3.3]),
+        "vddc": vddc,
+        "il": np.interp(time, [0, 10e-6, 30e-6, 80e-6], [0, 0.45, 0.1, 0.05]),
+        "gn": vddc * gate(time, duties) / 3.3,
+    }
+
+
+def run_startup(tmp_path, monkeypatch, capsys, columns):
+    table = np.column_stack([grid(80, 4000), *columns.values()])
+    np.savetxt(tmp_path / "startup.dat", table, header=" ".join(["time", *columns]), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = post.main(["post", "startup"])
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("duties", [[0.3] * 3 + [0.8] + [0.3] * 76, [0.3] * 78 + [0.8] + [0.3]])
+def test_post_startup_figures(tmp_path, monkeypatch, capsys, duties):
+    status, printed = run_startup(tmp_path, monkeypatch, capsys, startup_columns(grid(80, 4000), duties))
+    assert status == 0
+    assert float(printed["duty_max"]) == pytest.approx(0.8, abs=5e-3)
+    assert float(printed["il_peak_a"]) == pytest.approx(0.45, rel=1e-3)
+    assert float(printed["vddc_min_v"]) == pytest.approx(1.6, rel=1e-3)
+    assert float(printed["settle_us"]) == pytest.approx(36.25, abs=0.05)
+    assert float(printed["settled"]) == 1
+
+
+def test_post_startup_needs_gate(tmp_path, monkeypatch, capsys):
+    columns = startup_columns(grid(80, 4000), [0.3] * 80)
+    del columns["gn"]
+    status, printed = run_startup(tmp_path, monkeypatch, capsys, columns)
+    assert status == 1

@@ -1,14 +1,15 @@
-* error amplifier: soft-start, clamps, fast sink, gm and DC gain
-* Copy 1 runs the start-up sequence, copy 2 has VC held for gm and gain.
+* error amplifier: soft-start, clamps against VDDC, soft-start hold, fast sink, gm and DC gain
+* Copy 1 runs the start-up sequence, copy 2 has VC held for gm and gain, and
+* copy 3 has VC held under the clamps for the free soft-start slope.
 * Supply figures include the 10 uA of IBEA, which the bench source draws from VDDC.
 
-* copy 1: VDDC at VIN while VOUTH is low, then at VOUT
-VDD1 VDDC1 0 PWL(0 {vdd} 59u {vdd} 60u 3.3)
+* copy 1: low clamp at VDDC 1.6 V and at VIN, then high clamp at VDDC 1.6, 2.0, 2.4 and 3.3 V
+VDD1 VDDC1 0 PWL(0 1.6 30u 1.6 31u {vdd} 50u {vdd} 50.5u 1.6 62u 1.6 63u 2.0 74u 2.0 75u 2.4 86u 2.4 87u 3.3)
 VREF VREFS 0 1.2
 RREF VREFS VREF 50
-VEN ENS 0 PWL(0 0 1u 0 1.002u {vdd} 59u {vdd} 60u 3.3)
+VEN ENS 0 PWL(0 0 1u 0 1.002u 1.6 30u 1.6 31u {vdd} 50u {vdd} 50.5u 1.6 62u 1.6 63u 2.0 74u 2.0 75u 2.4 86u 2.4 87u 3.3)
 REN ENS EN 50
-VVH VHS 0 PWL(0 0 60u 0 60.002u 3.3)
+VVH VHS 0 PWL(0 0 50u 0 50.5u 1.6 62u 1.6 63u 2.0 74u 2.0 75u 2.4 86u 2.4 87u 3.3)
 RVH VHS VOUTH 50
 VFB1 FBS1 0 PWL(0 0.5 100u 0.5 101u 1.19 141u 1.23)
 RFB1 FBS1 FB1 150k
@@ -27,34 +28,78 @@ VM2 VCS2 VC2 0
 IB2 VDDC2 IB2 10u
 XEA2 FB2 VREF VC2 EN2 EN2 IB2 VDDC2 0 error_amp
 
+* copy 3: VC held at 0.2 V, so no clamp acts on the soft-start
+VDD3 VDDC3 0 {vdd}
+VEN3 ENS3 0 PWL(0 0 1u 0 1.002u {vdd})
+REN3 ENS3 EN3 50
+VFB3 FBS3 0 0.5
+RFB3 FBS3 FB3 150k
+VVC3 VCS3 0 0.2
+RVC3 VCS3 VC3 10k
+IB3 VDDC3 IB3 10u
+XEA3 FB3 VREF VC3 EN3 0 IB3 VDDC3 0 error_amp
+
 .control
-save v(VC1) v(FB1) v(xea1.ss) v(xea1.ccn) v(xea1.zb) i(VM2) i(VDD1) i(VDD2) v(VC2)
+save v(VC1) v(FB1) v(xea1.ss) v(xea1.ccn) v(xea1.zb) v(xea1.vcltrk) v(xea3.ss) i(VM2) i(VDD1) i(VDD2) v(VC2)
 tran 20n 145u
-meas tran ss_a find v(xea1.ss) at=20u
-meas tran ss_b find v(xea1.ss) at=40u
+meas tran ss_a find v(xea3.ss) at=20u
+meas tran ss_b find v(xea3.ss) at=40u
 meas tran tpre when v(xea1.ss)=0.48 cross=1
-meas tran vclo find v(VC1) at=58u
-meas tran ccnlo find v(xea1.ccn) at=58u
-meas tran vchi find v(VC1) at=99u
-meas tran ccnhi find v(xea1.ccn) at=99u
+meas tran vclo16 find v(VC1) at=28u
+meas tran sslo16 find v(xea1.ss) at=28u
+meas tran fblo16 find v(FB1) at=28u
+meas tran vclo find v(VC1) at=48u
+meas tran ccnlo find v(xea1.ccn) at=48u
+meas tran sslo find v(xea1.ss) at=48u
+meas tran fblo find v(FB1) at=48u
+meas tran vchi16 find v(VC1) at=60u
+meas tran vchi20 find v(VC1) at=72u
+meas tran vchi24 find v(VC1) at=84u
+meas tran vchi find v(VC1) at=98u
+meas tran ccnhi find v(xea1.ccn) at=98u
+meas tran sshi16 find v(xea1.ss) at=60u
+meas tran sshi find v(xea1.ss) at=98u
+meas tran fbhi find v(FB1) at=98u
+meas tran trk16 find v(xea1.vcltrk) at=60u
+meas tran trk24 find v(xea1.vcltrk) at=84u
 meas tran tfs when v(xea1.zb)=1.65 rise=1 from=101u
 meas tran fbfs find v(FB1) at=tfs
 meas tran isup avg i(VDD2) from=85u to=89u
 let ss_slope_mv_us = (ss_b - ss_a)/20*1e3
 let preset_us = tpre*1e6 - 1
+let vc_clamp_lo_1v6 = vclo16
 let vc_clamp_lo = vclo
 let ccn_clamp_lo = ccnlo
+let vc_clamp_hi_1v6 = vchi16
+let vc_clamp_hi_2v0 = vchi20
+let vc_clamp_hi_2v4 = vchi24
 let vc_clamp_hi = vchi
 let ccn_clamp_hi = ccnhi
+let vcltrk_1v6 = trk16
+let vcltrk_2v4 = trk24
+let ss_hold_lo_1v6_mv = (sslo16 - fblo16)*1e3
+let ss_hold_lo_mv = (sslo - fblo)*1e3
+let ss_hold_hi_1v6_mv = (sshi16 - fblo)*1e3
+let ss_hold_hi_mv = (sshi - fbhi)*1e3
 let fast_sink_mv = (fbfs - 1.2)*1e3
 let fast_sink_pct = (fbfs/1.2 - 1)*100
 let supply_ua = -isup*1e6
 echo "ss_slope_mv_us = $&ss_slope_mv_us"
 echo "preset_us = $&preset_us"
+echo "vc_clamp_lo_1v6 = $&vc_clamp_lo_1v6"
 echo "vc_clamp_lo = $&vc_clamp_lo"
 echo "ccn_clamp_lo = $&ccn_clamp_lo"
+echo "vc_clamp_hi_1v6 = $&vc_clamp_hi_1v6"
+echo "vc_clamp_hi_2v0 = $&vc_clamp_hi_2v0"
+echo "vc_clamp_hi_2v4 = $&vc_clamp_hi_2v4"
 echo "vc_clamp_hi = $&vc_clamp_hi"
 echo "ccn_clamp_hi = $&ccn_clamp_hi"
+echo "vcltrk_1v6 = $&vcltrk_1v6"
+echo "vcltrk_2v4 = $&vcltrk_2v4"
+echo "ss_hold_lo_1v6_mv = $&ss_hold_lo_1v6_mv"
+echo "ss_hold_lo_mv = $&ss_hold_lo_mv"
+echo "ss_hold_hi_1v6_mv = $&ss_hold_hi_1v6_mv"
+echo "ss_hold_hi_mv = $&ss_hold_hi_mv"
 echo "fast_sink_mv = $&fast_sink_mv"
 echo "fast_sink_pct = $&fast_sink_pct"
 echo "supply_ua = $&supply_ua"

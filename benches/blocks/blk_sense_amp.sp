@@ -42,7 +42,7 @@ print @n.xdut.x1.xm7.nsg13_hv_pmos[ids]
 print @n.xdut.x1.xm7.nsg13_hv_pmos[gm]
 print @n.xdut.x1.xm7.nsg13_hv_pmos[gds]
 print @n.xdut.x1.xm7.nsg13_hv_pmos[cgg]
-print @n.xdut.x1.xmc.nsg13_hv_nmos[ids] @n.xdut.x1.xmcl.nsg13_hv_nmos[ids] @n.xdut.x1.xmcl.nsg13_hv_nmos[gm] v(xdut.x1.p2)
+print @n.xdut.x1.xmc.nsg13_hv_nmos[ids] v(xdut.x1.p2)
 print @n.xdut.x1.xmc.nsg13_hv_nmos[gm]
 print @n.xdut.x1.xmc.nsg13_hv_nmos[gds]
 print @n.xdut.x1.xmc.nsg13_hv_nmos[cgg]

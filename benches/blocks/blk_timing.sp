@@ -1,7 +1,8 @@
-Timing block: set pulse, dead times, blanking
+Timing block: set pulse, dead times, blanking, maximum duty
 * VDDC = VOUT = 3.3 V with VOUTH high, real drivers and switches on LX,
 * and 0.2 A forced into LX in place of the inductor. Q is a bench pulse
-* that sets inside SETP and resets 400 ns into the cycle.
+* that sets inside SETP and resets 400 ns into the cycle for three cycles,
+* then stays high, so only the maximum duty ends the on-time.
 
 * supplies ramp from 0 so that the operating point is trivial
 VDDC VDDC 0 pwl(0 0 50n 3.3)
@@ -12,7 +13,8 @@ VPOUT VSW 0 pwl(0 0 50n 3.3)
 * logic inputs, 50 Ohm and 2 ns edges
 VCLK CLKS 0 pulse(0 3.3 100n 2n 2n 498n 1u)
 RCLK CLKS CLK 50
-VQ QS 0 pulse(0 3.3 120n 2n 2n 378n 1u)
+VQ QS 0 pwl(0 0 120n 0 122n 3.3 500n 3.3 502n 0 1120n 0 1122n 3.3 1500n 3.3 1502n 0
++ 2120n 0 2122n 3.3 2500n 3.3 2502n 0 3120n 0 3122n 3.3)
 RQ QS Q 50
 REN EN VDDC 50
 RTEST TEST 0 50
@@ -29,15 +31,36 @@ ILX 0 LX 0.2
 CSETP SETP 0 30f
 CBLANK BLANK 0 30f
 
-.save v(CLK) v(SETP) v(BLANK) v(GN) v(GP) v(LX) v(LSON) v(PSON) i(VTIM)
+* second copy at VDDC 1.6 V with VOUTH low, as at the start from the cell
+VDDS VDDS 0 pwl(0 0 50n 1.6)
+VCLKS CLKSS 0 pulse(0 1.6 100n 2n 2n 498n 1u)
+RCLKS CLKSS CLKL 50
+RQS QL VDDS 50
+RENS ENL VDDS 50
+RTESTS TESTL 0 50
+RVHS VOUTHL 0 50
+RGPS GPL VDDS 50
+XDUTL CLKL ENL TESTL QL VOUTHL GNL GPL SETPL BLANKL LSONL PSONL VDDS 0 pwm_timing
+XLSL LSONL GNL VDDS 0 ls_driver
+XLSWL 0 GNL 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
+CSETPL SETPL 0 30f
+CBLANKL BLANKL 0 30f
+CPSONL PSONL 0 50f
+
+.save v(CLK) v(SETP) v(BLANK) v(GN) v(GP) v(LX) v(LSON) v(PSON) i(VTIM) v(CLKL) v(GNL) v(PSONL)
 .control
-tran 0.1n 3.2u
+tran 0.1n 6.2u
 meas tran w_setp trig v(SETP) val=1.65 rise=2 targ v(SETP) val=1.65 fall=2
 meas tran t_dead_on trig v(GP) val=2.6 rise=2 targ v(GN) val=0.7 rise=2
 meas tran t_dead_off trig v(GN) val=0.7 fall=2 targ v(GP) val=2.6 fall=2
 meas tran t_blank trig v(GN) val=0.7 rise=2 targ v(BLANK) val=1.65 fall=2
 meas tran t_clk_setp trig v(CLK) val=1.65 rise=2 targ v(SETP) val=1.65 rise=2
 meas tran q_tim integ i(VTIM) from=1.1u to=3.1u
+meas tran t_on_max trig v(GN) val=1.65 td=4.05u rise=1 targ v(GN) val=1.65 td=4.05u fall=1
+meas tran t_on_end trig v(CLK) val=1.65 td=4.05u rise=1 targ v(GN) val=1.65 td=4.05u fall=1
+meas tran t_dead_off_max trig v(GN) val=0.7 td=4.05u fall=1 targ v(GP) val=2.6 td=4.05u fall=1
+meas tran t_on_max_1v6 trig v(GNL) val=0.8 td=4.05u rise=1 targ v(GNL) val=0.8 td=4.05u fall=1
+meas tran t_on_end_1v6 trig v(CLKL) val=0.8 td=4.05u rise=1 targ v(GNL) val=0.8 td=4.05u fall=1
 let a = w_setp * 1e9
 echo "setp_width_ns = $&a"
 let a = t_dead_on * 1e9
@@ -50,5 +73,15 @@ let a = t_clk_setp * 1e9
 echo "clk_to_setp_ns = $&a"
 let a = -q_tim / 2e-6 * 1e6
 echo "timing_supply_ua = $&a"
+let a = t_on_max / 1e-6
+echo "duty_max = $&a"
+let a = t_on_end / 1e-6
+echo "on_end_max = $&a"
+let a = t_dead_off_max * 1e9
+echo "dead_off_max_ns = $&a"
+let a = t_on_max_1v6 / 1e-6
+echo "duty_max_1v6 = $&a"
+let a = t_on_end_1v6 / 1e-6
+echo "on_end_max_1v6 = $&a"
 .endc
 .end

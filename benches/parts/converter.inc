@@ -1,26 +1,24 @@
 * converter testbench parts
 
-* Every source starts at 0 V, so the run needs no operating point (uic). DVDD and EN rise
-* before VDDC, so the enable reset never acts. The clock starts at 1.1 us.
-Vvin vin 0 pwl(0 0 0.5u {vdd})
-Vdvdd dvdd 0 pwl(0 0 0.1u {dvdd})
-Vref vref_src 0 pwl(0 0 0.1u 1.2)
+* The output capacitor starts at vpre and the run needs no operating point (uic). DVDD and the
+* reference are up from the start. Where EN is high from the start it is high before VDDC rises
+* from the preset VOUT, and the error amplifier's EN-low reset never empties the preset VC. The
+* clock starts at 0.2 us, after VIN.
+Vvin vin 0 pwl(0 0 20n {vdd})
+Vdvdd dvdd 0 {dvdd}
+Vref vref_src 0 1.2
 Rvref vref_src vref 1k
-Vclk clk_src 0 pulse(0 {dvdd} 1.1u 2n 2n 498n 1u)
+Vclk clk_src 0 pulse(0 {dvdd} 0.2u 2n 2n 498n 1u)
 Rclk clk_src clk 50
 
 * inductor with its loss (Q of 30 at 1 MHz), output capacitor with ESR
+* A switched precharge that opens while it carries amperes stops the run, so the output
+* capacitor is preset by .ic instead.
 Rl vin nl 0.98
 Lbench nl lx 4.7u
 Cout vout ncout 4.7u
 Resr ncout 0 10m
-
-* output precharge, released at tpre
-Vpre vpre 0 pwl(0 0 2u {vpre})
-Rpre vpre npre 0.1
-Vprectl prectl 0 pwl(0 1 {tpre - 0.1u} 1 {tpre} 0)
-Spre vout npre prectl 0 swpre
-.model swpre sw vt=0.5 vh=0.1 ron=0.01 roff=1e9
+.ic v(vout)={vpre} v(ncout)=0
 
 * trim at mid codes (offset 32, gain 16), trim mode off, test pin open
 Rtos5 dvdd tos5 1k

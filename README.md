@@ -67,6 +67,8 @@ On a fresh machine with the tools below:
 | `make` | runs the converter at typical (start-up at 1.6 V and 10 mA, steady state at 2.0 V and 50 mA), prints its figures and writes `doc/img/startup_tt.png` and `doc/img/steady_tt.png` |
 | `make check` | what CI runs: the tests of the project's own measurement code (pytest), the gate-length check of review item R10, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make power-up` | the power-up run of review item R8 (VIN at 2.4 V with DVDD at 0 V) at the three corners |
+| `make startup-100ma` | start-up at 1.6 V into 100 mA at the three corners (150 us runs, about an hour of CPU each), outside CI |
+| `make blocks` | the block testbenches at the three corners, among them the readable sense current against VDDC (`blk_sense_range`) |
 | `make gate-length` | lists every sg13_hv device whose gate length is under the 3.3 V rating |
 
 `.ci/run` installs what CI needs (make, patch, numpy, pytest, matplotlib) and calls `make check`.
