@@ -161,3 +161,16 @@ Converter testbenches
   inductor to -0.36 A from VOUT into the cell. The 100 mA steady run at ss_cold lost 0.26 V of
   VOUT and was still recovering after 36 us. DVDD, EN and the reference are now up from the start,
   VIN rises in 20 ns and the clock starts at 0.2 us, and VC holds its preset.
+- With these settings most converter runs finish, but not all. In the CI run the steady run at
+  tt, 2.0 V and 100 mA stopped at 21.7 us, the load-step run at ss_cold at 12.8 us, and the
+  start-up run at tt at 68 us, at a low-side turn-off edge with 0.49 A in the inductor as GN
+  falls and LX flies up. Earlier start-up runs with other clamp settings stopped at the same kind
+  of edge after 68 to 92 us. The same ss_cold 100 mA steady run with a 0.5 ns step limit gave the same figures as
+  with 1 ns (0.747 % against 0.748 %) in about the same time. Whether a smaller step limit avoids
+  the stops was not tried to the end of a run. This is still open.
+- ipk_jitter at ss_cold, 1.6 V and 100 mA reads 2.33 % because the inductor peaks alternate
+  between two cycles (0.345 and 0.352 A, with the peak 744 and 622 ns after the clock edge). This
+  is the period-2 subharmonic of peak-current mode above a duty of 0.5: the ramp gives 0.205 V/us
+  at ss_cold, about half the 0.43 V/us downslope of the sensed current (2.0 V across 4.7 uH with
+  1 V/A), which leaves no margin. A steeper ramp is the fix, still to be made; it moves the VC of
+  every operating point, so the fitted initial VC of the steady testbenches moves with it.

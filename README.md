@@ -24,36 +24,41 @@ from the second plan review.
 
 | Row | Limit | Value, worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain_error | at most 4 % | 3.02 % at mid codes, trim not applied | ss_cold, sample 4 of 8 | schematic | met before trim |
+| gain_error | at most 4 % | 2.98 % at mid codes, trim not applied | ss_cold, sample 4 of 8 | schematic | met before trim |
 | offset_sigma | at most 2 mV | 0.87 mV | tt, 30 samples | schematic | met |
-| sense_pm | at least 55 deg | 57.0 deg | ff_hot, 400 mA | schematic | met |
-| vout_10ma | at most 3 % | 0.93 % at tt | ss_cold and ff_hot runs stop | schematic | open |
-| vout_100ma | at most 3 % | 3.17 % | ss_cold (tt 0.40 %, ff_hot 0.63 %) | schematic | open |
-| ipk_jitter | at most 2 % | 11.2 % | ss_cold (tt 10.6 %, ff_hot run stops) | schematic | open |
-| startup | at most 100 us | runs stop after 49 to 82 us | every corner | schematic | open |
-| regulation_typ | at most 3 % | 0.91 % | tt, 2.0 V, 50 mA | schematic | met |
-| vloop_ring | at most 0.25 | runs stop before the steps | every corner | schematic | open |
-| bias_current | at most 300 uA | run stops at 2.2 us | tt | schematic | open |
+| sense_pm | at least 55 deg | 57.5 deg | ff_hot | schematic | met |
+| vout_10ma | at most 3 % | 10.3 % | ff_hot, 2.4 V (tt 0.90 %, ss_cold 0.66 %) | schematic | open |
+| vout_100ma | at most 3 % | tt run stops at 21.7 us | tt, 2.0 V (ss_cold 0.54 %, ff_hot 0.23 %) | schematic | open |
+| ipk_jitter | at most 2 % | 2.33 % | ss_cold (tt 0.29 %, ff_hot 0.17 %) | schematic | open |
+| startup | at most 100 us | 80.1 us at ss_cold, 69.9 us at ff_hot | the tt run stops at 68 us with VOUT at 3.08 V | schematic | open |
+| regulation_typ | at most 3 % | 0.31 % | tt, 2.0 V, 50 mA | schematic | met |
+| vloop_ring | at most 0.25 | 2.19 | ff_hot, 10 to 100 mA step (tt 0.76 and 1.37; the ss_cold run stops at 12.8 us) | schematic | open |
+| bias_current | at most 300 uA | 228 uA | tt | schematic | met |
 | bias_startup | at most 10 us | 1.43 us | ff_hot | schematic | met |
 | model_agreement | at most 1 % | model not built | | | open |
-| efficiency (stretch) | at least 85 % | 84.0 % | tt, 2.0 V, 50 mA, 29 us run | schematic | missed |
-| steady_drift (own) | at most 3 mV | 30 mV | ss_cold, 100 mA | schematic | open |
-| startup_drift (own) | at most 3 mV | runs stop | every corner | schematic | open |
-| startup_100ma (own) | settles | VOUT stalls at 1.73 V | ff_hot (tt and ss_cold runs stop) | schematic | open |
+| efficiency (stretch) | at least 85 % | 92.0 % | tt, 2.0 V, 50 mA | schematic | met |
+| steady_drift (own) | at most 3 mV | 60 mV | ff_hot, 10 mA (tt 100 mA run stops) | schematic | open |
+| startup_drift (own) | at most 3 mV | 21.9 mV | ff_hot (ss_cold 6.1 mV, the tt run stops) | schematic | open |
+| startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes | | schematic | open |
 
-All figures come from the CI run of `make check` (`signoff run signoff/boost.toml` in a fresh clone,
-47 minutes on 8 cores), except regulation_typ and efficiency, which come from `signoff sim
-signoff/boost.toml steady --corner tt --at vdd=2.0 --at iload=0.05`, the same run that CI makes
-for those rows. "Runs stop" means that ngspice ended the run with 'timestep too small' (see
-`doc/design_notes.rst`). The R8 power-up run (`make power-up`, VIN 2.4 V, DVDD 0 V) keeps GN at or
-under 0.68 V and the cell current under 0.45 mA at every corner.
+All figures come from the CI run of `make check` (`signoff run signoff/boost.toml` in a fresh
+clone, 59 minutes on 8 cores). "Runs stop" means that ngspice ended the run with 'timestep too
+small' (review item D1 of the design review). The R8 power-up run (`make power-up`, VIN
+2.4 V, DVDD 0 V) kept GN at or under 0.68 V and the cell current under 0.45 mA at every corner
+when it was last run, before the start-up changes of review item D2; it has not been rerun since.
+
+The start-up no longer stalls: with the VC clamp that follows VDDC, the maximum duty and the
+wider sense output select, VOUT climbs steadily from the cell (review item D2). At ss_cold and
+ff_hot it settles in 80.1 and 69.9 us with a peak of 3.34 and 3.38 V, an inductor peak of 0.46 and
+0.53 A and a largest duty of 0.84 and 0.74. The tt run stops at a low-side turn-off edge at 68 us,
+so the row is still open at tt.
 
 ![steady state at tt](doc/img/steady_tt.png)
 
 ![start-up at tt](doc/img/startup_tt.png)
 
-The steady-state plot comes from the regulation_typ run above. The start-up plot is the CI run at
-tt, 1.6 V and 10 mA, which stopped at 68 us with VOUT at 2.25 V.
+The steady-state plot comes from the regulation_typ run of the CI run. The start-up plot is the CI
+run at tt, 1.6 V and 10 mA, up to its stop at 68 us.
 
 The pending list (`signoff/pending`) holds every row that is not met yet, with its reason and
 best figure, and the parts that are not built yet.
@@ -95,8 +100,14 @@ On a fresh machine with the tools below:
 
 ## Simulation cost
 
-The converter has 404 sg13_hv devices. One simulated clock cycle costs about 25 s of one core
-with the 0.25 ns step limit of the steady-state testbench, and about 17 s with the 0.5 ns limit
-of the start-up and load-step testbenches (runs at tt, 2.0 V, 50 mA, on this project's CI
-machine). A converter testbench of 34 to 125 us therefore takes 14 to 40 minutes, which is why
-every converter bench sets `minutes`. The whole `make check` took 47 minutes of wall time and 261 minutes of CPU on the 8 cores of the CI machine, over the 30 minutes aimed at.
+A simulated microsecond (one clock cycle) of the whole converter costs 21 to 24 s of one core,
+measured as the wall time of each converter run over its simulated time in the CI run, with eight
+runs sharing the eight cores (21 s at ff_hot, 23 s at tt, 24 s at ss_cold). The converter runs
+use a 1 ns step limit with tight tolerances (review item D1), so a 40 to 50 us steady-state run
+takes 14 to 20 minutes, a 100 us load-step run about 40 minutes and the 122 us start-up run about
+50 minutes. The start-up run sets the CI time: EN rises at 2 us, and the run must cover the 100 us
+limit and the 20 us for which VOUT has to stay in the 3 % band. signoff starts the steady runs of
+the first rows before it, so CI takes about the longest steady run plus the start-up run. Every
+converter bench sets `minutes` with room for a slow corner on a loaded machine.
+The whole `make check` took 59 minutes of wall time on the 8 cores of the CI machine, over the 30
+minutes aimed at.
