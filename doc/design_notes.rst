@@ -129,8 +129,8 @@ Converter testbenches
 - The start-up run at tt (1.6 V, 10 mA) climbed at 20 mV/us under the low clamp, but the
   soft-start kept rising at its own rate, so once VOUT_HIGH rose VC went straight to the high
   clamp. The inductor then sat near 0.8 A, close to the 0.82 A where the cell delivers its most
-  power through the 0.98 Ohm loss, and VOUT rose at only 10 mV/us. The fix, still to be made, is
-  to hold the soft-start at FB while the low clamp acts.
+  power through the 0.98 Ohm loss, and VOUT rose at only 10 mV/us. The clamp now follows VDDC and
+  a soft-start hold acts while VC sits on a clamp (control loop notes).
 - Every stop showed 12 to 14 failed retries of 101 Newton iterations. The kit's compiled PSP and
   r3_cmc models have no voltage limiting, and after a failed step ngspice retries from the failed
   iterate, so a step that spans a whole switching edge never recovers. Tight tolerances keep the
@@ -138,7 +138,7 @@ Converter testbenches
   maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12`` on its own line
   with a 1 ns step limit.
 - The switched precharge carried 5.6 to 7.8 A when it opened, and most stops fell in or just after
-  it. The output capacitor is now preset by ``.ic`` and the clock starts at 1.1 us.
+  it. The output capacitor is now preset by ``.ic``, and the clock then started at 1.1 us.
 - The first preset put both plates of the output capacitor at 3.3 V, so the capacitor started
   empty and VOUT fell to 0 V through the ESR at the first step. A 10 mA steady run at ss_cold then
   ran 50 us with VOUT near 0.9 V. Only the top plate is preset now.
@@ -164,9 +164,9 @@ Converter testbenches
 - With these settings most converter runs finish, but not all. In the CI run the steady run at
   tt, 2.0 V and 100 mA stopped at 21.7 us, the load-step run at ss_cold at 12.8 us, and the
   start-up run at tt at 68 us, at a low-side turn-off edge with 0.49 A in the inductor as GN
-  falls and LX flies up. Earlier start-up runs with other clamp settings stopped at the same kind
-  of edge after 68 to 92 us. The same ss_cold 100 mA steady run with a 0.5 ns step limit gave the same figures as
-  with 1 ns (0.747 % against 0.748 %) in about the same time. Whether a smaller step limit avoids
+  falls and LX flies up. Earlier start-up runs with the first VDDC clamp stopped after 83 and
+  92 us, the one at 83 us at the same kind of edge. The ss_cold 100 mA steady run with a 0.5 ns
+  step limit gave the same figures as with 1 ns (0.747 % against 0.748 %) in about the same time. Whether a smaller step limit avoids
   the stops was not tried to the end of a run. This is still open.
 - ipk_jitter at ss_cold, 1.6 V and 100 mA reads 2.33 % because the inductor peaks alternate
   between two cycles (0.345 and 0.352 A, with the peak 744 and 622 ns after the clock edge). This

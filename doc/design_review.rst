@@ -47,13 +47,13 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - margin
      - switch sized for Ron of at least 0.2 Ohm at every corner, residual offset 0.3 mV
      - gain_error row at ss_cold and ff_hot with mismatch samples
-     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim at mid codes gives at most 3.02 % gain error over 24 samples (CI run).
+     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim at mid codes gives at most 2.98 % gain error over 24 samples (CI run).
    * - R6
      - Keep-alive sink cannot flow and the loop saturates in each off-time
      - margin
      - off-time input bias near 0.15 V, sink off in the on-time, DC gain of 85 dB or more
      - gain_error row at 150 ns; recover_ns of the sense_trim bench (10 mA case)
-     - Built. recover_ns of sense_trim is 137 to 349 ns over samples and corners (CI run of the first cut), which is later than the peak at 10 mA and 2.4 V, so the 10 mA run at ff_hot misses vout_10ma (pending list); the amplifier DC gain is 70.6 dB at ff_hot against the 85 dB target (design notes).
+     - Built. recover_ns of sense_trim is 137 to 349 ns over samples and corners (CI run of the first cut), which is later than the peak at 10 mA and 2.4 V; the 10 mA run at ff_hot misses vout_10ma, which points at this recovery, not confirmed yet (pending list); the amplifier DC gain is 70.6 dB at ff_hot against the 85 dB target (design notes).
    * - R7
      - Slope current missing from the bias budget; clock-reset ramp drops cycles at light load
      - can block bias_current
@@ -66,7 +66,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - can destroy the part
      - level shifters that power up low, DVDD-good detector forcing EN and TEST low
      - ``make power-up``: DVDD at 0 V, VIN at 2.4 V, switch off and cell current under 1 mA
-     - Built. ``make power-up`` at 2.4 V keeps GN at or under 0.68 V and the cell current under 0.45 mA at the three corners.
+     - Built. ``make power-up`` at 2.4 V kept GN at or under 0.68 V and the cell current under 0.45 mA at the three corners, in a run made before the D2 changes and not repeated since.
    * - R9
      - CI time had no slack
      - risks the time-out
@@ -157,4 +157,4 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Cause found, not fixed. ipk_jitter reads 0.29 % at tt, 2.33 % at ss_cold and 0.17 % at ff_hot at 1.6 V and 100 mA (CI run). At ss_cold the peaks alternate between two cycles (0.345 and 0.352 A, peaks 744 and 622 ns after the clock), a period-2 subharmonic: the ramp's 0.205 V/us at ss_cold is about half the 0.43 V/us downslope of the sensed current, so the slope compensation is marginal at that duty.
+     - Cause seen in the CI waveform, not fixed. ipk_jitter reads 0.29 % at tt, 2.33 % at ss_cold and 0.17 % at ff_hot at 1.6 V and 100 mA (CI run). At ss_cold the peaks alternate between two cycles (0.345 and 0.352 A, peaks 744 and 622 ns after the clock), a period-2 subharmonic: the ramp's 0.205 V/us at ss_cold is about half the 0.43 V/us downslope of the sensed current, so the slope compensation is marginal at that duty.
