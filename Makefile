@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CIRCUITS := $(wildcard circuits/*.sp)
 TYPICAL := build/typical
 
-.PHONY: all typical check test gate-length signoff power-up startup-100ma blocks clean
+.PHONY: all typical check test gate-length signoff power-up test-mode startup-100ma blocks clean
 
 all: typical
 
@@ -35,13 +35,21 @@ signoff:
 power-up:
 	$(SIGNOFF) sim benches/extra.toml power_up --corner tt,ss_cold,ff_hot --at vdd=2.4 --out build/power_up
 
+# converter with TEST high, in trim mode and in operation
+test-mode:
+	$(SIGNOFF) sim benches/extra.toml test_mode --corner tt,ss_cold,ff_hot --at vdd=2.4 --out build/test_mode
+
 # start-up into 100 mA at the three corners, about an hour of CPU each
 startup-100ma:
 	$(SIGNOFF) sim benches/extra.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at iload=0.1 --at tstop=152e-6 --out build/startup_100ma
 
-# block testbenches at the three corners
+# block testbenches at the three corners, one run a corner, because a run over several VIN
+# values refuses the testbenches that never use {vdd}
 blocks:
-	$(SIGNOFF) sim benches/extra.toml $(basename $(notdir $(wildcard benches/blocks/*.sp))) --corner tt,ss_cold,ff_hot --out build/blocks
+	@for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim benches/extra.toml $(basename $(notdir $(wildcard benches/blocks/*.sp))) --corner $$corner --out build/blocks/$$corner || status=1; \
+	done; \
+	exit $${status:-0}
 
 clean:
 	rm -rf build

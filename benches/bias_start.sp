@@ -31,6 +31,11 @@ meas tran tc when err_c=0 cross=last
 meas tran te when err_e=0 cross=last
 meas tran tr when err_r=0 cross=last
 let settle_us = max(max(ts, tc), max(te, tr))*1e6
+* A core that never started reads the whole run, because the band around a leakage current
+* means nothing.
+if ifin < 1e-6
+  let settle_us = 20
+end
 let ib_ua = ifin*1e6
 echo "settle_us = $&settle_us"
 echo "ib_ua = $&ib_ua"

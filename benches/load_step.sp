@@ -13,9 +13,9 @@ boost converter load steps from steady state
 .param ripple0={vdd*duty0*1u/4.7u}
 * VC fitted to where the steady runs at 2.0 V and 50 mA, 1.6 V and 100 mA (tt) and 2.4 V and
 * 100 mA (ff_hot) settled, from the estimated peak current and duty
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.54*duty0 - 0.305}
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.305}
 .param vpre={vout0}
-.param tmax=1n
+.param tmax=0.5n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc

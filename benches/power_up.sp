@@ -12,7 +12,7 @@ RQ Q VDDC 10k
 
 XSHIFT DVDD VDDC 0 EN CLK TEST 0 0 0 0 0 0 0 0 0 0 0 ENH CLKH TESTH TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TGN0 TGN1 TGN2 TGN3 TGN4 level_shift
 XSEL VIN VOUT VDDC VOUTH 0 selector
-XTIM CLKH ENH TESTH Q VOUTH GN GP SETP BLANK LSON PSON VDDC 0 pwm_timing
+XTIM CLKH ENH TESTH Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC 0 pwm_timing
 XLSD LSON GN VDDC 0 ls_driver
 XHSD PSON GP VOUT 0 hs_driver
 XPSW LX VOUT GP psw
@@ -24,9 +24,12 @@ RIND LXI LX 0.98
 COUT VOUTC 0 4.7u ic=2.2
 RESR VOUT VOUTC 10m
 
-.save v(GN) v(VDDC) v(VOUT) v(ENH) v(TESTH) i(VVIN) i(LIND)
+.save v(GN) v(VDDC) v(VOUT) v(ENH) v(TESTH) i(VVIN) i(LIND) v(CLKH) v(LSON) v(TMODE) v(XTIM.PSWOK) v(XTIM.ON) v(XTIM.RUNB) v(XTIM.TRIMB) v(XSHIFT.RST)
 .control
 tran 5n 40u uic
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.dat v(GN) v(VDDC) v(ENH) v(TESTH) v(CLKH) v(LSON) v(TMODE) v(XTIM.PSWOK) v(XTIM.ON) v(XTIM.RUNB) v(XTIM.TRIMB) v(XSHIFT.RST) i(VVIN)
 meas tran v_gn max v(GN) from=0 to=40u
 meas tran i_in min i(VVIN) from=1u to=40u
 meas tran i_end avg i(VVIN) from=35u to=40u

@@ -5,7 +5,7 @@ boost converter start-up from enable
 
 * before enable VOUT sits one body diode below the cell
 .param vpre={vdd - 0.45}
-.param tmax=1n
+.param tmax=0.5n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc

@@ -1,8 +1,8 @@
 boost converter in steady state from initial conditions
 
 * Settings for the converter runs. The kit's compiled models have no voltage limiting, so a Newton
-* step across a whole switching edge never recovers: tight tolerances and a 1 ns step limit keep
-* the step small as each edge starts. The operating point does not converge, so the run starts
+* step across a whole switching edge never recovers: tight tolerances and a 0.5 ns step limit
+* keep the step small as each edge starts. The operating point does not converge, so the run starts
 * from its initial conditions (uic).
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
@@ -12,7 +12,7 @@ boost converter in steady state from initial conditions
 .param ripple0={vdd*duty0*1u/4.7u}
 * VC fitted to where the steady runs at 2.0 V and 50 mA, 1.6 V and 100 mA (tt) and 2.4 V and
 * 100 mA (ff_hot) settled, from the estimated peak current and duty
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.54*duty0 - 0.305}
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.305}
 .param vpre={vout0}
 .param tstop={iload < 0.03 ? 50u : 40u}
 
@@ -34,7 +34,7 @@ Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 
 .ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
 .ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
 
-.param tmax=1n
+.param tmax=0.5n
 .tran 0.05n {tstop} 0 {tmax} uic
 
 .control

@@ -14,7 +14,8 @@ Xshift DVDD VDDC AGND EN CLK TEST
 + TRIM_GAIN0 TRIM_GAIN1 TRIM_GAIN2 TRIM_GAIN3 TRIM_GAIN4
 + ENH CLKH TESTH TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TGN0 TGN1 TGN2 TGN3 TGN4 level_shift
 
-Xbias ENH VDDC AGND IBSNS IBCMP IBEA IBRAMP bias
+* The bias is up in trim mode too (BIASEN), because the sense core needs it with EN low.
+Xbias BIASEN VDDC AGND IBSNS IBCMP IBEA IBRAMP bias
 
 * voltage loop
 Xdiv VDIV FB AGND fb_divider
@@ -23,8 +24,8 @@ Xramp VC VCMD LSON IBRAMP VDDC AGND ramp
 
 * current loop
 Xcomp VSENSE VCMD SETP BLANK Q IBCMP VDDC AGND pwm_comp
-Xtiming CLKH ENH TESTH Q VOUTH GN GP SETP BLANK LSON PSON VDDC AGND pwm_timing
-Xsense LX GN PGND AGND VDDC LSON TESTH TOS0 TOS1 TOS2 TOS3 TOS4 TOS5
+Xtiming CLKH ENH TESTH Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC AGND pwm_timing
+Xsense LX GN PGND AGND VDDC LSON TMODE TOS0 TOS1 TOS2 TOS3 TOS4 TOS5
 + TGN0 TGN1 TGN2 TGN3 TGN4 IBSNS ISNS ATEST sense_core
 
 * power stage

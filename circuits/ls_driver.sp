@@ -17,7 +17,10 @@ XN4N GATEN N3 PGND PGND sg13_hv_nmos w=80u l=0.6u ng=4
 
 * output stage
 XP5 GN GATEP VDDC VDDC sg13_hv_pmos w=800u l=0.5u ng=40
-XN5 GN GATEN PGND PGND sg13_hv_nmos w=400u l=0.6u ng=20
+* Half the pull-down of the PMOS side, so GN falls through the Miller plateau and LX
+* rises over about a nanosecond. With twice the width LX jumped in one step and
+* converter runs stopped at this edge.
+XN5 GN GATEN PGND PGND sg13_hv_nmos w=200u l=0.6u ng=10
 XCW1 GATEP PGND cparasitic c=50f
 XCW2 GATEN PGND cparasitic c=50f
 XCW3 GN PGND cparasitic c=500f

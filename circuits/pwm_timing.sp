@@ -62,7 +62,7 @@ XNA Y A AGND AGND sg13_hv_nmos w=1u l=0.6u
 XNB Y B AGND AGND sg13_hv_nmos w=1u l=0.6u
 .ends pwm_timing_nor2
 
-.subckt pwm_timing CLK EN TEST Q VOUTH GN GP SETP BLANK LSON PSON VDDC AGND
+.subckt pwm_timing CLK EN TEST Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC AGND
 
 * set pulse, 50 ns from the clock edge
 XI1 CLK CLKB VDDC AGND pwm_timing_inv
@@ -103,19 +103,31 @@ XG2 VOUTH GPX PSWOKI VDDC AGND pwm_timing_nand2
 XI16 PSWOKI PSWOKB VDDC AGND pwm_timing_dly
 XI17 PSWOKB PSWOK VDDC AGND pwm_timing_dly
 
+* mode
+* TEST counts only while EN is low, so a stray TEST can neither hold the
+* switch on nor stop a running converter. The bias runs in either mode.
+XI8 TEST TESTB VDDC AGND pwm_timing_inv
+XG13 EN TESTB TMODE VDDC AGND pwm_timing_nor2
+XG14 EN TEST BIASENB VDDC AGND pwm_timing_nor2
+XI23 BIASENB BIASEN VDDC AGND pwm_timing_inv
+
 * low-side request
+* In trim mode the switch follows the clock from the end of the set pulse,
+* as in operation, and opens when the clock falls.
 XI5 Q QB VDDC AGND pwm_timing_inv
 XG3 QB SETP MAXD ONREQ VDDC AGND pwm_timing_nor3
-XG4 TEST ONREQ ONB VDDC AGND pwm_timing_nor2
-XI6 ONB ON VDDC AGND pwm_timing_inv
-XG5 EN PSWOK ON LSONB VDDC AGND pwm_timing_nand3
+XG4 EN ONREQ RUNB VDDC AGND pwm_timing_nand2
+XG15 CLKB SETP CLKON VDDC AGND pwm_timing_nor2
+XG16 TMODE CLKON TRIMB VDDC AGND pwm_timing_nand2
+XG17 RUNB TRIMB ON VDDC AGND pwm_timing_nand2
+XG5 PSWOK ON LSONB VDDC AGND pwm_timing_nand2
 XI7 LSONB LSON VDDC AGND pwm_timing_buf
 
 * PMOS switch request
 * The PMOS switch stays on while SETP is high, so the minimum off-time
 * discharges the inductor through the channel rather than the body diode.
-XI8 TEST TESTB VDDC AGND pwm_timing_inv
-XG6 EN TESTB VOUTH MODEB VDDC AGND pwm_timing_nand3
+* It stays off in trim mode.
+XG6 EN VOUTH MODEB VDDC AGND pwm_timing_nand2
 XI9 MODEB MODE VDDC AGND pwm_timing_inv
 XG7 Q SETPB MAXDB OFFREQ VDDC AGND pwm_timing_nand3
 XG8 GNLO OFFREQ MODE PSONB VDDC AGND pwm_timing_nand3
@@ -136,4 +148,5 @@ XCW1 LSON AGND cparasitic c=100f
 XCW2 PSON AGND cparasitic c=50f
 XCW3 SETP AGND cparasitic c=50f
 XCW4 BLANK AGND cparasitic c=50f
+XCW5 TMODE AGND cparasitic c=100f
 .ends pwm_timing

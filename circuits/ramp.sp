@@ -18,7 +18,9 @@ XMBNB VF BA AGND AGND sg13_hv_nmos w=2u l=4u
 XCW VF AGND cparasitic c=50f
 
 * series resistor
-XRS VF VCMD AGND rhigh w=0.5u l=12u b=0
+* 0.29 to 0.43 V/us, 1.5 times the slope that left a period-2 pattern in the inductor
+* peaks at ss_cold, 1.6 V and 100 mA (sensed downslope 0.43 V/us)
+XRS VF VCMD AGND rhigh w=0.5u l=18u b=0
 
 * ramp capacitor, charged during the on-time
 XMCI CI PB VDDC VDDC sg13_hv_pmos w=8u l=4u

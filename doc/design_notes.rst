@@ -43,6 +43,17 @@ Sense path
   which the planned regulated cascode has to win back.
 - The readable-range sweep read 0 A at ff_hot and 3.3 V when it started at 50 mA, because the
   offset alone is 5.5 % of 50 mA. It starts at 200 mA, the bottom of the gain range.
+- The one-die trim testbench's operating point failed (gmin and source stepping) with EN low at
+  t = 0, and ngspice fell back to a transient operating point. With EN held high from the start
+  it converges at once. The trim procedure treats any such fallback as a failure, because it
+  could leave the bias off.
+- With the converter settings (trap), the trim testbench stopped with 'timestep too small' about
+  1 ns into the first turn-on, as LX fell from 4.1 V, in two of eight ss_cold samples, with step
+  limits of 1 and 0.5 ns. Gear (maxord 2) with the same tolerances and a 1 ns limit ran all 24
+  samples, and where both methods ran they agreed to six digits.
+- In the 10 mA valley case at ss_cold the replica stays cut off until the switch current reaches
+  55 to 70 mA, with the bias block or with an ideal 10 uA bias. On one die it does not settle
+  within 5 % before turn-off in any ss_cold sample, so review item R6 is still open there.
 
 Power stage, timing and selector
 --------------------------------
@@ -61,6 +72,17 @@ Power stage, timing and selector
   simulation time. The eleven trim inputs never change in operation, so they now use a ratioed
   static shifter of four devices against a 0.5/40 um PMOS load, which draws about 0.5 uA while
   its bit is high.
+- With TEST and EN high, the latch was bypassed and the replica went to ATEST, so the comparator
+  saw no current and the switch stayed on (about 1.9 A through the bench inductor at 2.4 V).
+  pwm_timing now decodes trim mode as TEST with EN low (TMODE). In trim mode the switch follows
+  the clock from the end of the set pulse and the replica goes to ATEST. With EN high, TEST has
+  no effect.
+- The bias block was enabled by EN alone, so the sense core had no bias current in trim mode. It
+  is enabled by EN or TEST now (BIASEN).
+- After that change GN rose to 1.33 V at ss_cold in the power-up run. The preset VOUT lifts VDDC
+  to 1.5 V in about 10 ns, before the DVDD-good detector raises RST, so ENH and TESTH glitch to
+  0.8 V, and the new two-input NAND passed the glitch where the three-high stack before did not.
+  A 0.49 pF MIM from DET to VDDC makes DET follow a fast ramp, and GN stays at 0.42 V.
 
 Control loop
 ------------
@@ -172,5 +194,19 @@ Converter testbenches
   between two cycles (0.345 and 0.352 A, with the peak 744 and 622 ns after the clock edge). This
   is the period-2 subharmonic of peak-current mode above a duty of 0.5: the ramp gives 0.205 V/us
   at ss_cold, about half the 0.43 V/us downslope of the sensed current (2.0 V across 4.7 uH with
-  1 V/A), which leaves no margin. A steeper ramp is the fix, still to be made; it moves the VC of
-  every operating point, so the fitted initial VC of the steady testbenches moves with it.
+  1 V/A), which leaves no margin. The ramp resistor is 1.5 times longer now (0.29 to 0.43 V/us in
+  ``blk_ramp``), and the same run reads 0.51 % with VOUT within 0.43 %. The duty term of the
+  initial VC grew from 0.54 to 0.665 V with it.
+- The stops at the low-side turn-off edge came from LX jumping to VOUT within one step, because
+  the 400 um pull-down dropped GN from 3.3 V in about 0.2 ns. With half that width GN falls
+  through the Miller plateau and LX rises over a nanosecond or so. The tt start-up and the tt
+  2.0 V, 100 mA steady run then finished (settling in 69.9 us, VOUT within 0.42 %), and the
+  ss_cold load-step run ran to 95.9 us instead of 12.8 us. A 0.5 ns step limit alone did not
+  help there (a stop at 12.84 us), and neither did 10 pF on the reference node that ngspice
+  named (a stop at 9.8 us).
+- With the slower GN fall and the steeper ramp, the ss_cold start-up still stopped at 110 us with a
+  1 ns step limit. With 0.5 ns it settled in 84.0 us with 1.47 mV of end drift. The ss_cold
+  load-step run finished with both limits and gave the same ring ratios (0.55 and 0.74), in 41
+  and 48 minutes. Every converter testbench now uses 0.5 ns. Gear with the same tolerances ran
+  the ss_cold start-up and load-step runs slower than trap, and both were stopped after 50
+  minutes unfinished.

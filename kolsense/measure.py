@@ -120,14 +120,20 @@ def peak_jitter_pct(time, current, cycles):
     return 100 * np.max(np.abs(np.diff(peaks))) / mean
 
 
-def efficiency_pct(time, v_in, i_in, v_out, i_out, cycles):
-    """Output over input energy across whole cycles; currents flow out of VIN and into the load."""
+def efficiency_pct(time, v_in, i_in, v_out, i_out, cycles, c_out=0.0):
+    """Output over input energy across whole cycles; currents flow out of VIN and into the load.
+
+    Energy stored in the output capacitor c_out over the window counts as output, so a run whose
+    VOUT still drifts neither gains nor loses efficiency from it.
+    """
     start, end = cycles[0][0], cycles[-1][1]
     p_in = mean_over(time, v_in * i_in, start, end)
     p_out = mean_over(time, v_out * i_out, start, end)
+    v_start, v_end = np.interp([start, end], time, v_out)
+    p_stored = c_out * (v_end**2 - v_start**2) / (2 * (end - start))
     if p_in <= 0:
         raise MeasureError("input power is not positive")
-    return 100 * p_out / p_in
+    return 100 * (p_out + p_stored) / p_in
 
 
 def settle_time(time, signal, t_start, target, band_pct, hold):

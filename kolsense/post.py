@@ -12,6 +12,8 @@ from kolsense import measure
 
 VOUT_TARGET = 3.3
 CYCLES = 10
+# the testbench's output capacitor
+C_OUT = 4.7e-6
 
 
 def clock_cycles(data, count=CYCLES):
@@ -29,7 +31,8 @@ def steady(folder):
         "vout_mean_v": measure.cycle_means(time, data["vo"], cycles).mean(),
         "ipk_jitter_pct": measure.peak_jitter_pct(time, data["il"], cycles),
         "il_peak_a": measure.cycle_peaks(time, data["il"], cycles).max(),
-        "efficiency_pct": measure.efficiency_pct(time, data["vi"], data["ii"], data["vo"], data["io"], cycles),
+        "efficiency_pct": measure.efficiency_pct(time, data["vi"], data["ii"], data["vo"], data["io"], cycles,
+                                                 C_OUT),
     }
 
 

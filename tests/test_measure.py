@@ -128,6 +128,24 @@ def test_efficiency_known_powers():
     assert measure.efficiency_pct(time, v_in, i_in, v_out, i_out, cycles) == pytest.approx(82.5, rel=1e-3)
 
 
+def test_efficiency_counts_stored_energy():
+    # VOUT rises 3.3 to 3.31 V over the ten cycles: 4.7 uF stores 155 nJ in 10 us, 15.5 mW
+    time = grid(15)
+    cycles = cycles_of(time)
+    start, end = cycles[0][0], cycles[-1][1]
+    v_in = np.full_like(time, 2.0)
+    i_in = np.full_like(time, 0.1)
+    v_out = 3.3 + 0.01 * (time - start) / (end - start)
+    i_out = np.full_like(time, 0.05)
+    stored = 4.7e-6 * (3.31**2 - 3.3**2) / 2 / (end - start)
+    load = measure.mean_over(time, v_out * i_out, start, end)
+    expected = 100 * (load + stored) / 0.2
+    assert measure.efficiency_pct(time, v_in, i_in, v_out, i_out, cycles, 4.7e-6) == pytest.approx(expected, rel=1e-4)
+    falling = 3.31 - (v_out - 3.3)
+    assert measure.efficiency_pct(time, v_in, i_in, falling, i_out, cycles, 4.7e-6) < \
+        measure.efficiency_pct(time, v_in, i_in, falling, i_out, cycles) - 4
+
+
 def test_efficiency_refuses_wrong_sign():
     time = grid(15)
     ones = np.ones_like(time)

@@ -24,6 +24,14 @@ XL2 0 VCMD2 LS2 VLD2 sg13_hv_pmos w=20u l=0.5u
 VLD2 VLD2 0 3.3
 IL2 VLD2 LS2 6u
 
+* VC at the bottom, where the command must still follow it
+VC4 VCS4 0 0.03
+RC4 VCS4 VC4 100k
+IB4 VDDC IB4 10u
+XR4 VC4 VCMD4 ON IB4 VDDC 0 ramp
+XL4 0 VCMD4 LS4 VDDC sg13_hv_pmos w=20u l=0.5u
+IL4 VDDC LS4 6u
+
 * VDDC at VIN, VC at the low clamp
 VC3 VCS3 0 0.5
 RC3 VCS3 VC3 100k
@@ -36,7 +44,7 @@ XL3 0 VCMD3 LS3 VDDC3 sg13_hv_pmos w=20u l=0.5u
 IL3 VDDC3 LS3 6u
 
 .control
-save v(VC1) v(VCMD1) v(VC2) v(VCMD2) v(VC3) v(VCMD3) i(VDD2) i(VM1)
+save v(VC4) v(VCMD4) v(VC1) v(VCMD1) v(VC2) v(VCMD2) v(VC3) v(VCMD3) i(VDD2) i(VM1)
 tran 1n 20u
 meas tran a1 find v(VCMD1) at=19.3u
 meas tran b1 find v(VCMD1) at=19.6u
@@ -50,6 +58,8 @@ meas tran off2 avg v(VCMD2) from=19.0u to=19.2u
 meas tran vc2 avg v(VC2) from=19.0u to=19.2u
 meas tran off3 avg v(VCMD3) from=19.0u to=19.2u
 meas tran vc3 avg v(VC3) from=19.0u to=19.2u
+meas tran off4 avg v(VCMD4) from=19.0u to=19.2u
+meas tran vc4 avg v(VC4) from=19.0u to=19.2u
 meas tran isup avg i(VDD2) from=15.2u to=19.2u
 meas tran ivc avg i(VM1) from=15.2u to=19.2u
 let slope_03 = (a1 - b1)/0.3
@@ -58,6 +68,7 @@ let slope_vin = (a3 - b3)/0.3
 let off_mv_03 = (off1 - vc1)*1e3
 let off_mv_08 = (off2 - vc2)*1e3
 let off_mv_vin = (off3 - vc3)*1e3
+let off_mv_low = (off4 - vc4)*1e3
 let supply_ua = -isup*1e6
 let ivc_na = ivc*1e9
 echo "slope_03 = $&slope_03"
@@ -66,6 +77,7 @@ echo "slope_vin = $&slope_vin"
 echo "off_mv_03 = $&off_mv_03"
 echo "off_mv_08 = $&off_mv_08"
 echo "off_mv_vin = $&off_mv_vin"
+echo "off_mv_low = $&off_mv_low"
 echo "supply_ua = $&supply_ua"
 echo "ivc_na = $&ivc_na"
 .endc

@@ -1,8 +1,9 @@
-Timing block: set pulse, dead times, blanking, maximum duty
+Timing block: set pulse, dead times, blanking, maximum duty, trim mode
 * VDDC = VOUT = 3.3 V with VOUTH high, real drivers and switches on LX,
 * and 0.2 A forced into LX in place of the inductor. Q is a bench pulse
 * that sets inside SETP and resets 400 ns into the cycle for three cycles,
-* then stays high, so only the maximum duty ends the on-time.
+* then stays high, so only the maximum duty ends the on-time. A third copy
+* checks the trim mode (TEST high, EN low) and then TEST high with EN high.
 
 * supplies ramp from 0 so that the operating point is trivial
 VDDC VDDC 0 pwl(0 0 50n 3.3)
@@ -20,7 +21,7 @@ REN EN VDDC 50
 RTEST TEST 0 50
 RVH VOUTH VDDC 50
 
-XDUT CLK EN TEST Q VOUTH GN GP SETP BLANK LSON PSON VDDT 0 pwm_timing
+XDUT CLK EN TEST Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDT 0 pwm_timing
 XLS LSON GN VDDC 0 ls_driver
 XHS PSON GP VOUT 0 hs_driver
 XPSW LX VSW GP psw
@@ -40,14 +41,30 @@ RENS ENL VDDS 50
 RTESTS TESTL 0 50
 RVHS VOUTHL 0 50
 RGPS GPL VDDS 50
-XDUTL CLKL ENL TESTL QL VOUTHL GNL GPL SETPL BLANKL LSONL PSONL VDDS 0 pwm_timing
+XDUTL CLKL ENL TESTL QL VOUTHL GNL GPL SETPL BLANKL LSONL PSONL TMODEL BIASENL VDDS 0 pwm_timing
 XLSL LSONL GNL VDDS 0 ls_driver
 XLSWL 0 GNL 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
 CSETPL SETPL 0 30f
 CBLANKL BLANKL 0 30f
 CPSONL PSONL 0 50f
 
+* third copy at 3.3 V with TEST high and the latch held set: trim mode
+* while EN is low, then EN rises at 2.85 us and the maximum duty must take over
+VENT ENTS 0 pwl(0 0 2.85u 0 2.852u 3.3)
+RENT ENTS ENT 50
+RTESTT TESTT VDDC 50
+RQT QT VDDC 50
+RVHT VOUTHT VDDC 50
+RGPT GPT VDDC 50
+XDUTT CLK ENT TESTT QT VOUTHT GNT GPT SETPT BLANKT LSONT PSONT TMODET BIASENT VDDC 0 pwm_timing
+XLST LSONT GNT VDDC 0 ls_driver
+XLSWT 0 GNT 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
+CSETPT SETPT 0 30f
+CBLANKT BLANKT 0 30f
+CPSONT PSONT 0 50f
+
 .save v(CLK) v(SETP) v(BLANK) v(GN) v(GP) v(LX) v(LSON) v(PSON) i(VTIM) v(CLKL) v(GNL) v(PSONL)
++ v(GNT) v(PSONT) v(TMODET) v(BIASENT)
 .control
 tran 0.1n 6.2u
 meas tran w_setp trig v(SETP) val=1.65 rise=2 targ v(SETP) val=1.65 fall=2
@@ -73,6 +90,15 @@ let a = t_clk_setp * 1e9
 echo "clk_to_setp_ns = $&a"
 let a = -q_tim / 2e-6 * 1e6
 echo "timing_supply_ua = $&a"
+meas tran t_test1 trig v(GNT) val=1.65 rise=1 targ v(GNT) val=1.65 fall=1
+meas tran t_test2 trig v(GNT) val=1.65 rise=2 targ v(GNT) val=1.65 fall=2
+meas tran t_test3 trig v(GNT) val=1.65 rise=3 targ v(GNT) val=1.65 fall=3
+meas tran t_test_start trig v(CLK) val=1.65 rise=2 targ v(GNT) val=1.65 rise=2
+meas tran v_test_pson max v(PSONT) from=0.2u to=2.85u
+meas tran v_test_mode min v(TMODET) from=0.2u to=2.8u
+meas tran v_test_bias min v(BIASENT) from=0.2u to=6.2u
+meas tran v_run_mode max v(TMODET) from=3u to=6.2u
+meas tran t_test_en trig v(GNT) val=1.65 td=4.05u rise=1 targ v(GNT) val=1.65 td=4.05u fall=1
 let a = t_on_max / 1e-6
 echo "duty_max = $&a"
 let a = t_on_end / 1e-6
@@ -83,5 +109,15 @@ let a = t_on_max_1v6 / 1e-6
 echo "duty_max_1v6 = $&a"
 let a = t_on_end_1v6 / 1e-6
 echo "on_end_max_1v6 = $&a"
+let a = max(max(t_test1, t_test2), t_test3) * 1e9
+echo "test_on_max_ns = $&a"
+let a = t_test_start * 1e9
+echo "test_clk_to_gn_ns = $&a"
+echo "test_pson_max_v = $&v_test_pson"
+echo "test_tmode_min_v = $&v_test_mode"
+echo "test_biasen_min_v = $&v_test_bias"
+echo "run_tmode_max_v = $&v_run_mode"
+let a = t_test_en / 1e-6
+echo "test_en_duty_max = $&a"
 .endc
 .end

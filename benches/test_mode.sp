@@ -1,0 +1,108 @@
+converter with TEST high: trim mode with EN low, then normal operation with EN high
+
+* Settings for the converter runs, as in the steady-state testbench.
+.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+
+* Both cases start from the steady state at 100 mA, VOUT at 3.3 V as the tester holds it in trim.
+.param iload=0.1
+.param vout0=3.3 eff0=0.9
+.param duty0={1 - vdd*eff0/vout0}
+.param iavg0={vout0*iload/(vdd*eff0)}
+.param ripple0={vdd*duty0*1u/4.7u}
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.305}
+.param vpre={vout0}
+.param enable=0
+
+.include circuits/boost.sp
+.include benches/parts/converter.inc
+
+Vload vout nload 0
+Iload nload 0 {iload}
+Ven en_src 0 {enable*dvdd}
+Ren en_src en 1k
+
+* TEST driven hard against the converter parts' pull-down, ATEST held as on the tester
+Vtest test 0 {dvdd}
+Vatest atest 0 0.3
+Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
+
+.ic v(xdut.xcore.gp)={vpre} v(xdut.xcore.xhsdrv.n1)={vpre} v(xdut.xcore.xhsdrv.n3)={vpre}
+.ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}
+.ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
+.ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
+
+.control
+set f_on = ( trim_on_max_ns run_on_max_ns )
+set f_pulses = ( trim_pulses run_pulses )
+set f_il = ( trim_il_peak_a run_il_peak_a )
+set f_iin = ( trim_iin_max_a run_iin_max_a )
+set f_atest = ( trim_atest_peak_ma run_atest_peak_ma )
+set f_sense = ( trim_vsense_peak_v run_vsense_peak_v )
+set f_vout = ( trim_vout_end_v run_vout_end_v )
+set f_data = ( test_mode_trim.dat test_mode_run.dat )
+let index = 0
+
+foreach en 0 1
+  alterparam enable=$en
+  reset
+  save v(xdut.xcore.gn) v(xdut.vddc) v(xdut.sns) v(vout) i(lbench) i(vvin) i(vatest) v(clk_src) v(xdut.xcore.vcmd)
+  tran 0.05n 8u 0 0.5n uic
+  let index = index + 1
+
+  * longest low-side on-time, GN above half of VDDC, crossings interpolated
+  * Pulses that end in the first clock cycle are left out, because the ramp and comparator
+  * nodes are not preset and the first run cycle can end at the maximum duty. A pulse that is
+  * still high at the end of the run counts up to the end, so a switch that stays on is never missed.
+  let gate = v(xdut.xcore.gn) - v(xdut.vddc) / 2
+  let t = time
+  let n = length(t)
+  let start = t[0]
+  let longest = 0
+  let pulses = 0
+  let k = 1
+  while k < n
+    if (gate[k] > 0) & (gate[k-1] <= 0)
+      let start = t[k-1] + (t[k] - t[k-1]) * gate[k-1] / (gate[k-1] - gate[k])
+    end
+    if (gate[k] <= 0) & (gate[k-1] > 0)
+      let stop = t[k-1] + (t[k] - t[k-1]) * gate[k-1] / (gate[k-1] - gate[k])
+      if stop > 1.2e-6
+        let longest = max(longest, stop - start)
+        let pulses = pulses + 1
+      end
+    end
+    let k = k + 1
+  end
+  if gate[n-1] > 0
+    let longest = max(longest, t[n-1] - start)
+  end
+
+  meas tran il_max max i(lbench) from=0.1u to=8u
+  meas tran iin_min min i(vvin) from=0.1u to=8u
+  meas tran atest_max max i(vatest) from=0.1u to=8u
+  meas tran sense_max max v(xdut.sns) from=0.1u to=8u
+  meas tran vout_end avg v(vout) from=7u to=8u
+
+  set wr_singlescale
+  set wr_vecnames
+  let clk = v(clk_src)
+  let gn = v(xdut.xcore.gn)
+  let vddc = v(xdut.vddc)
+  let il = i(lbench)
+  let vsense = v(xdut.sns)
+  let vcmd = v(xdut.xcore.vcmd)
+  wrdata $f_data[$&index] clk gn vddc il vsense vcmd
+
+  let a = longest * 1e9
+  echo "$f_on[$&index] = $&a"
+  echo "$f_pulses[$&index] = $&pulses"
+  echo "$f_il[$&index] = $&il_max"
+  let a = -iin_min
+  echo "$f_iin[$&index] = $&a"
+  let a = atest_max * 1e3
+  echo "$f_atest[$&index] = $&a"
+  echo "$f_sense[$&index] = $&sense_max"
+  echo "$f_vout[$&index] = $&vout_end"
+end
+.endc
+.end
