@@ -38,9 +38,6 @@ XNO OUT A AGND AGND sg13_hv_nmos w=1u l=0.6u
 * over near DVDD 0.8 V. DET high means DVDD is missing.
 XPD DET AGND VDDC VDDC sg13_hv_pmos w=0.5u l=60u
 XND DET DVDD AGND AGND sg13_hv_nmos w=4u l=1u
-* 0.49 pF, several times the load PMOS's channel, so DET follows a fast VDDC
-* ramp and RST is up before any latch can settle high
-XCD DET VDDC cap_cmim w=18u l=18u
 XPG GOOD DET VDDC VDDC sg13_hv_pmos w=1u l=2u
 XNG GOOD DET AGND AGND sg13_hv_nmos w=1u l=2u
 XPR RST GOOD VDDC VDDC sg13_hv_pmos w=4u l=0.5u

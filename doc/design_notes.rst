@@ -82,7 +82,12 @@ Power stage, timing and selector
 - After that change GN rose to 1.33 V at ss_cold in the power-up run. The preset VOUT lifts VDDC
   to 1.5 V in about 10 ns, before the DVDD-good detector raises RST, so ENH and TESTH glitch to
   0.8 V, and the new two-input NAND passed the glitch where the three-high stack before did not.
-  A 0.49 pF MIM from DET to VDDC makes DET follow a fast ramp, and GN stays at 0.42 V.
+  A 0.49 pF MIM from DET to VDDC made DET follow a fast ramp, and GN stayed at 0.42 V. The same
+  capacitor raised RST for a few nanoseconds at the start of every converter testbench, where
+  VDDC follows the preset VOUT within nanoseconds, and the EN-low reset of the error amplifier
+  emptied the preset VC (0.57 V to 0.02 V in 20 ns at ss_cold). The 1.6 V, 100 mA steady run at
+  ss_cold then read 6.7 % of peak jitter and 35 mV of drift. The capacitor was taken out, so the
+  power-up glitch is open again.
 
 Control loop
 ------------
