@@ -215,3 +215,6 @@ Converter testbenches
   and 48 minutes. Every converter testbench now uses 0.5 ns. Gear with the same tolerances ran
   the ss_cold start-up and load-step runs slower than trap, and both were stopped after 50
   minutes unfinished.
+- With all of that, the CI run's start-up at tt still stopped at 77.9 us, again as GN fell at
+  the end of an on-time (0.39 A in the inductor, VOUT at 3.22 V). The stops are rarer but not
+  gone, and the turn-off edge of LX is still where they fall.

@@ -60,13 +60,13 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - slope subtracted from the command through a resistor, ramp reset at turn-off, bias
        measured clocked at D = 0.42
      - bias_current row; vout_10ma row at every corner
-     - Built. Ramp slope 0.205 to 0.292 V/us, reset at turn-off (ramp block run). bias_current reads 228 uA against 300 uA (CI run).
+     - Built. Ramp slope 0.29 to 0.43 V/us after the steeper ramp of D7, reset at turn-off (``blk_ramp`` at the three corners). bias_current reads 228 uA against 300 uA (CI run).
    * - R8
      - Power-up can leave TEST asserted and short the cell through the inductor
      - can destroy the part
      - level shifters that power up low, DVDD-good detector forcing EN and TEST low
      - ``make power-up``: DVDD at 0 V, VIN at 2.4 V, switch off and cell current under 1 mA
-     - Built. ``make power-up`` at 2.4 V kept GN at or under 0.68 V and the cell current under 0.45 mA at the three corners, in a run made before the D2 changes and not repeated since.
+     - Open. Since the bias is enabled by EN or TEST, ``make power-up`` at 2.4 V shows GN at 1.33 V at ss_cold, because ENH and TESTH glitch before the DVDD-good detector acts. A capacitor on the detector kept GN at 0.42 V but reset VC at the start of every converter testbench, so it was taken out (pending list).
    * - R9
      - CI time had no slack
      - risks the time-out
@@ -114,7 +114,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
        reference up from the start, clock from 0.2 us
      - every converter row printing its figure at every corner; seconds per microsecond and CI
        time in the README
-     - Partly met. Every converter testbench runs its first 0.3 us at every corner (``signoff sim``). In the CI run nine of the ten steady runs, the bias-current run, two of three load-step runs and two of three start-up runs finished; the steady run at tt, 2.0 V and 100 mA stops at 21.7 us, the load-step run at ss_cold at 12.8 us and the start-up run at tt at 68 us, each at a switching edge (pending list).
+     - Partly met. The low-side driver now pulls GN down at half its former strength and every converter testbench uses a 0.5 ns step limit, since with 1 ns some runs still stopped at the low-side turn-off edge. In the CI run every steady run, the bias-current run and two of three load-step and start-up runs finished; the start-up run at tt stops at 77.9 us at a low-side turn-off edge (pending list). Cost 27 to 31 s of one core per simulated microsecond (README).
    * - D2
      - Start-up stalls at the set-pulse duty, because the sense path cannot read the high-clamp
        current while VDDC is low
@@ -135,7 +135,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - evidence
      - one die stepped through 200, 300 and 400 mA with the trim procedure in one session
      - gain_error row
-     - Open (pending list, trim procedure).
+     - Met. sense_trim is now the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 3.44 % (ff_hot, sample 4 of 8), 1.23 % at ss_cold and 0.34 % at tt (CI run).
    * - D5
      - Sense-loop phase margin of 57 degrees at ff_hot leaves nothing for the wiring of the
        drawn core (54.8 degrees with 50 fF on five nodes)
@@ -149,7 +149,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - can destroy the part
      - TEST acts only while EN is low, and the switch follows CLK in TEST
      - a run with TEST and EN high at 2.4 V next to the power-up run
-     - Open, not built yet.
+     - Built. Trim mode is TEST with EN low: the switch follows CLK from the end of the set pulse and the bias runs; with EN high TEST does nothing. ``make test-mode`` at 2.4 V gave a longest trim-mode on-time of 447 to 456 ns against the 500 ns clock high time, and 395 to 500 ns with EN and TEST high, where the converter regulates. That run was made before the DVDD-good capacitor was taken out again (power-up row of the pending list).
    * - D7
      - ipk_jitter of 10.6 to 11.2 % points at erratic tripping; the replica recovers after the
        peak at 2.4 V and 10 mA; the efficiency window includes VOUT drift
@@ -157,4 +157,4 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Cause seen in the CI waveform, not fixed. ipk_jitter reads 0.29 % at tt, 2.33 % at ss_cold and 0.17 % at ff_hot at 1.6 V and 100 mA (CI run). At ss_cold the peaks alternate between two cycles (0.345 and 0.352 A, peaks 744 and 622 ns after the clock), a period-2 subharmonic: the ramp's 0.205 V/us at ss_cold is about half the 0.43 V/us downslope of the sensed current, so the slope compensation is marginal at that duty.
+     - Partly met. The ramp resistor is 1.5 times longer (0.29 to 0.43 V/us), and ipk_jitter at 1.6 V and 100 mA reads 0.51 % at ss_cold, 0.21 % at tt and 0.13 % at ff_hot (CI run). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.

@@ -24,41 +24,53 @@ from the second plan review.
 
 | Row | Limit | Value, worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain_error | at most 4 % | 2.98 % at mid codes, trim not applied | ss_cold, sample 4 of 8 | schematic | met before trim |
+| gain_error | at most 4 % | 3.44 % after trim | ff_hot, sample 4 of 8 (ss_cold 1.23 %); tt sample 6 gave no figure | schematic | open |
 | offset_sigma | at most 2 mV | 0.87 mV | tt, 30 samples | schematic | met |
-| sense_pm | at least 55 deg | 57.5 deg | ff_hot | schematic | met |
-| vout_10ma | at most 3 % | 10.3 % | ff_hot, 2.4 V (tt 0.90 %, ss_cold 0.66 %) | schematic | open |
-| vout_100ma | at most 3 % | tt run stops at 21.7 us | tt, 2.0 V (ss_cold 0.54 %, ff_hot 0.23 %) | schematic | open |
-| ipk_jitter | at most 2 % | 2.33 % | ss_cold (tt 0.29 %, ff_hot 0.17 %) | schematic | open |
-| startup | at most 100 us | 80.1 us at ss_cold, 69.9 us at ff_hot | the tt run stops at 68 us with VOUT at 3.08 V | schematic | open |
-| regulation_typ | at most 3 % | 0.31 % | tt, 2.0 V, 50 mA | schematic | met |
-| vloop_ring | at most 0.25 | 2.19 | ff_hot, 10 to 100 mA step (tt 0.76 and 1.37; the ss_cold run stops at 12.8 us) | schematic | open |
-| bias_current | at most 300 uA | 228 uA | tt | schematic | met |
+| sense_pm | at least 55 deg | 57.5 deg | ff_hot (tt 60.6, ss_cold 62.2) | schematic | met |
+| vout_10ma | at most 3 % | 9.16 % | ff_hot, 2.4 V (tt 0.88 %, ss_cold 0.64 %) | schematic | open |
+| vout_100ma | at most 3 % | 2.02 % | ff_hot, 1.6 V (tt 0.37 %, ss_cold 0.43 %) | schematic | met |
+| ipk_jitter | at most 2 % | 0.51 % | ss_cold, 1.6 V, 100 mA (tt 0.21 %, ff_hot 0.13 %) | schematic | met |
+| startup | at most 100 us | 84.0 us at ss_cold, 76.9 us at ff_hot | | schematic | open (tt run stops at 77.9 us) |
+| regulation_typ | at most 3 % | 0.25 % | tt, 2.0 V, 50 mA | schematic | met |
+| vloop_ring | at most 0.25 | 1.07 | ff_hot (ss_cold 0.74, the tt run stops at 97.9 us) | schematic | open |
+| bias_current | at most 300 uA | 229 uA | tt | schematic | met |
 | bias_startup | at most 10 us | 1.43 us | ff_hot | schematic | met |
 | model_agreement | at most 1 % | model not built | | | open |
-| efficiency (stretch) | at least 85 % | 92.0 % | tt, 2.0 V, 50 mA | schematic | met |
-| steady_drift (own) | at most 3 mV | 60 mV | ff_hot, 10 mA (tt 100 mA run stops) | schematic | open |
-| startup_drift (own) | at most 3 mV | 21.9 mV | ff_hot (ss_cold 6.1 mV, the tt run stops) | schematic | open |
+| efficiency (stretch) | at least 85 % | 91.1 % | tt, 2.0 V, 50 mA | schematic | met |
+| steady_drift (own) | at most 3 mV | 49.0 mV | ff_hot, 2.4 V, 10 mA (ff_hot 100 mA 4.36 mV, tt 1.6 V 100 mA 3.38 mV) | schematic | open |
+| startup_drift (own) | at most 3 mV | 2.80 mV at ff_hot, 1.16 mV at ss_cold, no figure at tt | | schematic | open |
 | startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes | | schematic | open |
 
 All figures come from the CI run of `make check` (`signoff run signoff/boost.toml` in a fresh
-clone, 59 minutes on 8 cores). "Runs stop" means that ngspice ended the run with 'timestep too
-small' (review item D1 of the design review). The R8 power-up run (`make power-up`, VIN
-2.4 V, DVDD 0 V) kept GN at or under 0.68 V and the cell current under 0.45 mA at every corner
-when it was last run, before the start-up changes of review item D2; it has not been rerun since.
+clone of 878c160, 87 minutes on 8 cores). That run ended SIGNOFF FAIL, because the tt start-up run and one trim sample stopped with 'timestep too small' while their rows were not on the pending list; both rows are listed now, and CI has not been rerun on the list as committed. The trim procedure sets both codes of every sample at
+27 C and 2.0 V in TEST and then measures the same die at the corner, so gain_error is now a figure
+after trim. The planted fault (the bias start-up device left unconnected) is caught by
+bias_startup in the same run.
 
-The start-up no longer stalls: with the VC clamp that follows VDDC, the maximum duty and the
-wider sense output select, VOUT climbs steadily from the cell (review item D2). At ss_cold and
-ff_hot it settles in 80.1 and 69.9 us with a peak of 3.34 and 3.38 V, an inductor peak of 0.46 and
-0.53 A and a largest duty of 0.84 and 0.74. The tt run stops at a low-side turn-off edge at 68 us,
-so the row is still open at tt.
+Since the last CI run the low-side driver pulls GN down more slowly and the converter runs use a
+0.5 ns step limit, which carried the tt steady run at 2.0 V and 100 mA and the ss_cold load-step run
+through the edges where they stopped. The start-up run at tt still stops, at 77.9 us, at the same
+kind of edge (review item D1). A 1.5 times steeper ramp removed the period-2 pattern of the
+inductor peaks at ss_cold (ipk_jitter 2.33 % before, 0.51 % now). At ss_cold and ff_hot the start-up settles in 84.0 and 76.9 us.
+
+At 2.4 V and 10 mA the converter still pumps VOUT up at ff_hot, because the command cannot fall
+below about 0.1 A (vout_10ma, pending list). After the 10 to 100 mA step at 1.6 V, VOUT falls by
+about 130 mV and recovers over more than 35 us, so the voltage loop is too slow, and the ring
+ratio is read on a recovery that has not ended (vloop_ring, pending list).
+
+TEST mode acts only while EN is low, where the switch follows the clock. In `make test-mode` at
+2.4 V the longest trim-mode on-time was 447 to 456 ns against the 500 ns clock high time, and
+with EN and TEST high the converter regulated with on-times of 395 to 500 ns. That run, and the
+power-up run of review item R8, were made with a capacitor on the DVDD-good detector that was
+taken out again, because it reset VC at the start of every converter run. Without it, GN rises to
+1.33 V at ss_cold in the power-up run, so R8 is open again (pending list).
 
 ![steady state at tt](doc/img/steady_tt.png)
 
 ![start-up at tt](doc/img/startup_tt.png)
 
 The steady-state plot comes from the regulation_typ run of the CI run. The start-up plot is the CI
-run at tt, 1.6 V and 10 mA, up to its stop at 68 us.
+run at tt, 1.6 V and 10 mA, up to its stop at 77.9 us.
 
 The pending list (`signoff/pending`) holds every row that is not met yet, with its reason and
 best figure, and the parts that are not built yet.
@@ -72,6 +84,7 @@ On a fresh machine with the tools below:
 | `make` | runs the converter at typical (start-up at 1.6 V and 10 mA, steady state at 2.0 V and 50 mA), prints its figures and writes `doc/img/startup_tt.png` and `doc/img/steady_tt.png` |
 | `make check` | what CI runs: the tests of the project's own measurement code (pytest), the gate-length check of review item R10, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make power-up` | the power-up run of review item R8 (VIN at 2.4 V with DVDD at 0 V) at the three corners |
+| `make test-mode` | the converter at 2.4 V with TEST high, in trim mode (EN low) and in operation (EN high), at the three corners (review item D6) |
 | `make startup-100ma` | start-up at 1.6 V into 100 mA at the three corners (150 us runs, about an hour of CPU each), outside CI |
 | `make blocks` | the block testbenches at the three corners, among them the readable sense current against VDDC (`blk_sense_range`) |
 | `make gate-length` | lists every sg13_hv device whose gate length is under the 3.3 V rating |
@@ -100,14 +113,14 @@ On a fresh machine with the tools below:
 
 ## Simulation cost
 
-A simulated microsecond (one clock cycle) of the whole converter costs 21 to 24 s of one core,
-measured as the wall time of each converter run over its simulated time in the CI run, with eight
-runs sharing the eight cores (21 s at ff_hot, 23 s at tt, 24 s at ss_cold). The converter runs
-use a 1 ns step limit with tight tolerances (review item D1), so a 40 to 50 us steady-state run
-takes 14 to 20 minutes, a 100 us load-step run about 40 minutes and the 122 us start-up run about
-50 minutes. The start-up run sets the CI time: EN rises at 2 us, and the run must cover the 100 us
-limit and the 20 us for which VOUT has to stay in the 3 % band. signoff starts the steady runs of
-the first rows before it, so CI takes about the longest steady run plus the start-up run. Every
-converter bench sets `minutes` with room for a slow corner on a loaded machine.
-The whole `make check` took 59 minutes of wall time on the 8 cores of the CI machine, over the 30
-minutes aimed at.
+A simulated microsecond (one clock cycle) of the whole converter costs 27 to 31 s of one core,
+measured as the wall time of each steady-state run over its simulated time in the CI run, with
+eight runs sharing the eight cores (27 s at ff_hot, 29 s at tt, 31 s at ss_cold). The converter
+runs use a 0.5 ns step limit with tight tolerances (review item D1), about 20 % slower than the
+1 ns limit first used, which still let some runs stop at the low-side turn-off edge. A 40 to
+50 us steady-state run takes 18 to 26 minutes, a 100 us load-step run about 45 minutes and the
+122 us start-up run about 55 minutes. signoff runs the rows in their order, so the start-up and
+load-step runs start after the steady-state runs, and CI takes about the longest steady run plus
+the start-up run. Every converter bench sets `minutes` with room for a slow corner on a loaded
+machine. The whole `make check` took 87 minutes of wall time on the 8 cores of the CI machine,
+over the 30 minutes aimed at.
