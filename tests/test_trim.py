@@ -140,10 +140,15 @@ def test_gain_error_known():
     assert trim.gain_error_pct(0.4, 0.392e-3) == pytest.approx(2.0)
 
 
-def test_recovery_known():
+def valley(replica_from):
+    """A switch current rising from -50 mA and a replica that follows it from replica_from."""
     time = np.linspace(0, 500e-9, 1001)
     current = -0.05 + 0.4e6 * time
-    replica = np.where(time > 300e-9, current * trim.TARGET_GAIN, 0.0)
+    return time, current, np.where(time > replica_from, current * trim.TARGET_GAIN, 0.0)
+
+
+def test_recovery_known():
+    time, current, replica = valley(300e-9)
     recovery, recovered = trim.recovery_ns(time, current, replica, 450e-9)
     assert recovery == pytest.approx(175, abs=1)
     assert recovered
@@ -151,9 +156,7 @@ def test_recovery_known():
 
 
 def test_recovery_too_late():
-    time = np.linspace(0, 500e-9, 1001)
-    current = -0.05 + 0.4e6 * time
-    replica = np.where(time > 460e-9, current * trim.TARGET_GAIN, 0.0)
+    time, current, replica = valley(460e-9)
     recovery, recovered = trim.recovery_ns(time, current, replica, 450e-9)
     assert recovery == pytest.approx(325, abs=1)
     assert not recovered
