@@ -54,6 +54,9 @@ Sense path
 - In the 10 mA valley case at ss_cold the replica stays cut off until the switch current reaches
   55 to 70 mA, with the bias block or with an ideal 10 uA bias. On one die it does not settle
   within 5 % before turn-off in any ss_cold sample, so review item R6 is still open there.
+- The trim testbench first stood an ideal switch in for the PMOS switch. It now uses the psw
+  block with its gate driven by a source. In the CI run of 878c160 tt sample 6 then stopped with
+  'timestep too small' at node lxf in its valley run, the only one of 24 samples. Not mended yet.
 
 Power stage, timing and selector
 --------------------------------
@@ -91,6 +94,11 @@ Power stage, timing and selector
 
 Control loop
 ------------
+
+- At 2.4 V and 10 mA at ff_hot VOUT climbs to 3.6 V, because VCMD cannot fall below about 0.1 V
+  (the ramp's NMOS sinks), so every cycle still commands about 0.1 A. A level shift between VC and
+  VCMD did not track over the corners and held the comparator latch in reset at ss_cold, so it
+  was taken out (recorded as the first vout_10ma attempt). Still open.
 
 - The bias current spread from 3.4 to 24 uA over corners with rhigh, which has a strong
   temperature coefficient. rppd with wide devices at L = 4 um in moderate inversion gives 7.6 to
