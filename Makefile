@@ -3,8 +3,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CIRCUITS := $(wildcard circuits/*.sp)
 TYPICAL := build/typical
+CROSSINGS ?= build/crossings
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all typical check test gate-length signoff power-up test-mode startup-100ma blocks clean
+.PHONY: all typical check test gate-length signoff power-up test-mode startup-100ma blocks crossings clean
 
 all: typical
 
@@ -47,7 +49,19 @@ startup-100ma:
 # values refuses the testbenches that never use {vdd}
 blocks:
 	@for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim benches/extra.toml $(basename $(notdir $(wildcard benches/blocks/*.sp))) --corner $$corner --out build/blocks/$$corner || status=1; \
+	    $(SIGNOFF) sim benches/extra.toml $(BLOCK_BENCHES) --corner $$corner --out build/blocks/$$corner || status=1; \
+	done; \
+	exit $${status:-0}
+
+# block and sense testbenches once at each crossed corner, outside CI. signoff takes no single
+# mismatch sample, so these run on the nominal die (--samples 0).
+crossings:
+	@mkdir -p $(CROSSINGS)
+	@for corner in ss_cold_2v4 ff_hot_1v6 ss_hot_1v6 ss_pbcs ff_pwcs; do \
+	    echo "== $$corner"; \
+	    $(SIGNOFF) sim benches/crossings.toml sense_trim sense_offset sense_loop $(BLOCK_BENCHES) \
+	        --corner $$corner --samples 0 -j 1 --out $(CROSSINGS)/$$corner > $(CROSSINGS)/$$corner.log 2>&1 || status=1; \
+	    cat $(CROSSINGS)/$$corner.log; \
 	done; \
 	exit $${status:-0}
 

@@ -56,7 +56,9 @@ Sense path
   within 5 % before turn-off in any ss_cold sample, so review item R6 is still open there.
 - The trim testbench first stood an ideal switch in for the PMOS switch. It now uses the psw
   block with its gate driven by a source. In the CI run of 878c160 tt sample 6 then stopped with
-  'timestep too small' at node lxf in its valley run, the only one of 24 samples. Not mended yet.
+  'timestep too small' at node lxf in its valley run, the only one of 24 samples. The stop
+  repeated in a run of that corner alone (1.454 us, the turn-off of the valley on-time) and went
+  away with the LX capacitor of the power stage (simulator notes).
 
 Power stage, timing and selector
 --------------------------------
@@ -226,3 +228,11 @@ Converter testbenches
 - With all of that, the CI run's start-up at tt still stopped at 77.9 us, again as GN fell at
   the end of an on-time (0.39 A in the inductor, VOUT at 3.22 V). The stops are rarer but not
   gone, and the turn-off edge of LX is still where they fall.
+- The remaining stops came from the LX rise itself. With both switches off, 0.4 A lifts LX by 3 V
+  in about 30 ps on the switches' own capacitance (an ngspice run of lsw and psw alone at tt), so
+  a step of a few tenths of a nanosecond can still span the whole edge. Two 60 pF MIM plates from
+  LX to PGND in lsw, placed above the switch arrays, slow the rise to 3.1 V/ns at 0.4 A. The tt
+  sample 6 of the trim testbench then finished, and in the sign-off run of that change every
+  converter run finished at every corner (start-up at tt in 74.9 us, load step at tt to its end)
+  and all 24 trim samples finished. The capacitor is discharged by the low-side switch at each
+  turn-on, and the efficiency at tt, 2.0 V and 50 mA stayed at 91.1 % in the same run.

@@ -29,7 +29,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - soft-start preset to FB at EN, anti-windup of the compensation capacitor, fast sink when FB
        is 1 % high
      - startup row with vout_peak_v printed (under 3.5 V)
-     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.34 V at ss_cold and 3.38 V at ff_hot (CI run, under 3.5 V); the tt run stops before its peak.
+     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.34 V at ss_cold, 3.35 V at tt and 3.36 V at ff_hot (sign-off run of the LX capacitor, under 3.5 V).
    * - R3
      - Sense path out of range while VDDC equals VIN, so the clamp stops limiting
      - margin
@@ -95,7 +95,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - steady and start-up runs must show a cycle-averaged drift under 3 mV over their last 10 us;
        the 10 mA steady run is 60 us long
      - steady_drift and startup_drift rows
-     - Built: steady_drift and startup_drift rows; the 10 mA steady run is 50 us long. steady_drift is open: 60 mV in the 10 mA run at ff_hot while VOUT climbs, no figure from the stopped tt run at 100 mA, 0.005 to 1.3 mV elsewhere (CI run). startup_drift is open: 21.9 mV at ff_hot and 6.1 mV at ss_cold, and the tt run stops (CI run).
+     - Built: steady_drift and startup_drift rows; the 10 mA steady run is 50 us long. steady_drift is open: 57.0 mV in the 10 mA run at ff_hot while VOUT climbs, 3.3 to 4.3 mV in three 100 mA runs, 0.15 to 1.6 mV elsewhere. startup_drift is open: 17.1 mV at tt, where VOUT still swings after settling, 1.79 mV at ss_cold and 0.54 mV at ff_hot (sign-off run of the LX capacitor).
    * - C3
      - The fast VC sink clips the overshoot after a 10 to 100 mA step, so a poorly damped loop can
        still pass vloop_ring
@@ -103,7 +103,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - load_step also runs an 80 to 100 mA step, whose overshoot stays under the sink threshold,
        and prints both ratios against the same limit
      - vloop_ring row (two ring_ratio values a run)
-     - Built: load_step prints both ratios. The vloop_ring row is open: 2.19 after the 10 to 100 mA step at ff_hot, 0.76 and 1.37 at tt, and the ss_cold run stops at 12.8 us (CI run).
+     - Built: load_step prints both ratios. The vloop_ring row is open: 0.83 and 1.41 at tt, 0.98 and 0.42 at ff_hot, 0.55 and 0.74 at ss_cold, from a voltage loop too slow to settle within the run (sign-off run of the LX capacitor).
    * - D1
      - Converter runs stop with 'timestep too small' at ordinary switching edges and in the
        testbench precharge, so most converter rows print no figure
@@ -114,7 +114,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
        reference up from the start, clock from 0.2 us
      - every converter row printing its figure at every corner; seconds per microsecond and CI
        time in the README
-     - Partly met. The low-side driver now pulls GN down at half its former strength and every converter testbench uses a 0.5 ns step limit, since with 1 ns some runs still stopped at the low-side turn-off edge. In the CI run every steady run, the bias-current run and two of three load-step and start-up runs finished; the start-up run at tt stops at 77.9 us at a low-side turn-off edge (pending list). Cost 27 to 31 s of one core per simulated microsecond (README).
+     - Met. Every converter testbench uses a 0.5 ns step limit, the low-side driver pulls GN down at half its former strength, and two 60 pF MIM plates from LX to PGND in lsw hold the LX rise to about 3 V/ns at 0.4 A. In the sign-off run of the LX capacitor every steady, start-up, load-step and bias-current run finished at every corner, and all 24 trim samples finished. Cost 27 to 31 s of one core per simulated microsecond (README).
    * - D2
      - Start-up stalls at the set-pulse duty, because the sense path cannot read the high-clamp
        current while VDDC is low
@@ -123,7 +123,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
        to the full clamp above 2.4 V); a wider output select and mirror in the sense core
      - startup row at every corner with il_peak_a and duty_max printed; readable current against
        VDDC at ss_cold and tt (``blk_sense_range``)
-     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``). In the CI run the start-up settles in 80.1 us at ss_cold and 69.9 us at ff_hot, with duty_max 0.84 and 0.74 and il_peak_a 0.46 and 0.53 A; at tt VOUT rises without a stall to 3.08 V at 68 us, where the run stops (duty 0.78 and peak 0.55 A, read from its waveform).
+     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``). In the sign-off run of the LX capacitor the start-up settles in 84.0 us at ss_cold, 74.9 us at tt and 76.9 us at ff_hot, with duty_max 0.84, 0.78 and 0.74 and il_peak_a 0.44, 0.49 and 0.44 A. The crossed corners show a maximum duty of 0.695 with fast passives at ss, -40 C (document "Crossed corners").
    * - D3
      - The offset trim step follows temperature and the amplifier's gain falls hot
      - margin
@@ -135,7 +135,7 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - evidence
      - one die stepped through 200, 300 and 400 mA with the trim procedure in one session
      - gain_error row
-     - Met. sense_trim is now the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 3.44 % (ff_hot, sample 4 of 8), 1.23 % at ss_cold and 0.34 % at tt (CI run).
+     - Met. sense_trim is now the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 3.90 % (ff_hot, sample 5 of 8), 1.21 % at ss_cold and 0.59 % at tt, with every sample finished (sign-off run of the LX capacitor).
    * - D5
      - Sense-loop phase margin of 57 degrees at ff_hot leaves nothing for the wiring of the
        drawn core (54.8 degrees with 50 fF on five nodes)
@@ -157,4 +157,4 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Partly met. The ramp resistor is 1.5 times longer (0.29 to 0.43 V/us), and ipk_jitter at 1.6 V and 100 mA reads 0.51 % at ss_cold, 0.21 % at tt and 0.13 % at ff_hot (CI run). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
+     - Partly met. The ramp resistor is 1.5 times longer (0.29 to 0.43 V/us), and ipk_jitter at 1.6 V and 100 mA reads 0.49 % at ss_cold, 0.21 % at tt and 0.13 % at ff_hot (sign-off run of the LX capacitor). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
