@@ -1,4 +1,5 @@
 sense amplifier input offset, switch on at 300 mA, mid trim codes
+* The offset is taken from LX, so it includes the offset trim network at code 32.
 VDDC vddc 0 3.3
 * forced inductor current drawn from the cell
 VIN vin 0 {vdd}
@@ -15,9 +16,9 @@ XSW lx gn 0 lsw
 XDUT lx gn 0 0 vddc on test 0 0 0 0 0 hi 0 0 0 0 hi ibsns isns atest sense_core
 
 .control
-save v(xdut.sd) v(xdut.x1.inp)
+save v(xdut.sd) v(lx)
 op
-let offset = (v(xdut.sd) - v(xdut.x1.inp))*1000
+let offset = (v(xdut.sd) - v(lx))*1000
 echo "offset_mv = $&offset"
 .endc
 .end

@@ -18,12 +18,8 @@ XMW LX GN PGND PGND sg13_hv_nmos w=63u l=0.6u ng=18
 XMB0 IBSNS IBSNS AGND AGND sg13_hv_nmos w=8u l=2u
 XMB1 PB IBSNS AGND AGND sg13_hv_nmos w=8u l=2u
 XMB2 PB PB VDDC VDDC sg13_hv_pmos w=4u l=2u
-* 5 uA branches for the cascode gates
-XMB3 NCB PB VDDC VDDC sg13_hv_pmos w=2u l=2u
-* folding nodes near 0.4 V
-XRB1 NCB ND AGND rppd w=0.5u l=57.5u b=1
-XMB4 ND ND VB15 AGND sg13_hv_nmos w=4u l=2u
-* 0.15 V off-time input bias from the same 5 uA
+* 0.15 V off-time input bias from 5 uA
+XMB3 VB15 PB VDDC VDDC sg13_hv_pmos w=2u l=2u
 XRB3 VB15 AGND AGND rppd w=0.5u l=57.7u b=0
 XMB5 PD PD VDDC VDDC sg13_hv_pmos w=4u l=2u
 * 0.75 V below the diode so that XM7 and XM8 stay saturated
@@ -34,41 +30,83 @@ XMB7 PCB IBSNS AGND AGND sg13_hv_nmos w=4u l=2u
 XMT TAIL PB VDDC VDDC sg13_hv_pmos w=16u l=2u ng=4
 * 120 um2 each for offset, bulk at the tail
 XM1 F1 INP TAIL TAIL sg13_hv_pmos w=80u l=1.5u ng=8
-XM2 F2 INN TAIL TAIL sg13_hv_pmos w=80u l=1.5u ng=8
-* long sinks for low gds at 0.4 V and a small offset share
+XM2 F2 M TAIL TAIL sg13_hv_pmos w=80u l=1.5u ng=8
+* long sinks for low gds at 0.3 to 0.5 V and a small offset share
 XM3 F1 IBSNS AGND AGND sg13_hv_nmos w=88u l=8u ng=8
 XM4 F2 IBSNS AGND AGND sg13_hv_nmos w=88u l=8u ng=8
-XM5 O1 NCB F1 AGND sg13_hv_nmos w=12u l=3u
-XM6 VG NCB F2 AGND sg13_hv_nmos w=12u l=3u
-XM7 P1 O1 VDDC VDDC sg13_hv_pmos w=8u l=2u
-XM8 P2 O1 VDDC VDDC sg13_hv_pmos w=8u l=2u
+* short for a fast folding node, the boosters below give the gain
+XM5 O1 B1 F1 AGND sg13_hv_nmos w=12u l=1u
+XM6 VG B2 F2 AGND sg13_hv_nmos w=12u l=1u
+* short for the mirror pole, 4 um2 is a small offset share at this gm
+XM7 P1 O1 VDDC VDDC sg13_hv_pmos w=4u l=1u
+XM8 P2 O1 VDDC VDDC sg13_hv_pmos w=4u l=1u
 XM9 O1 PCB P1 VDDC sg13_hv_pmos w=8u l=1u
 XM10 VG PCB P2 VDDC sg13_hv_pmos w=8u l=1u
-* 0.5 pF for a 16 to 21 MHz loop crossover
-XCC VG AGND cap_cmim w=18u l=18u
+* 0.54 pF for a 15 to 22 MHz loop crossover, 2 kOhm for a zero near 150 MHz
+XRZ VG VZ AGND rppd w=2u l=15u b=0
+XCC VZ AGND cap_cmim w=19u l=19u
+
+* regulated cascodes
+* The booster sees F through a PMOS follower, so F sits at the booster's VGS
+* less the follower's VSG, 0.31 to 0.47 V from -40 to 125 C. A plain booster
+* would hold F at an NMOS VGS, which leaves XM6 and the pair too little drop
+* at the low VG of the replica cascode. F1 less F2 times the sink conductance
+* is offset that moves with temperature, so the boosters are 4 um2.
+XMF1 AGND F1 S1 S1 sg13_hv_pmos w=20u l=0.5u
+XMF2 AGND F2 S2 S2 sg13_hv_pmos w=20u l=0.5u
+XMFL1 S1 PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
+XMFL2 S2 PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
+XMR1 B1 S1 AGND AGND sg13_hv_nmos w=1u l=4u
+XMR2 B2 S2 AGND AGND sg13_hv_nmos w=1u l=4u
+XMRL1 B1 PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
+XMRL2 B2 PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
+* booster clamps
+* While the replica is cut off, VG falls onto F and the booster would drive B
+* to the rail, which keeps the gain low for hundreds of ns once the current
+* turns positive. The clamps stop B about a VGS above TAIL. They leak 2 nA
+* into TAIL at 125 C, which is common mode.
+XMCL1 B1 B1 TAIL AGND sg13_hv_nmos w=1u l=4u
+XMCL2 B2 B2 TAIL AGND sg13_hv_nmos w=1u l=4u
 
 * offset trim
-* One step is 54 nA into F2 (0.25 mV at a pair gm of 0.22 mS), set against
-* a fixed 32 steps into F1. Every step source is one 0.5/23 unit.
-XMO0 F2 TOS0 OS0 AGND sg13_hv_nmos w=1u l=0.6u
-XMO1 F2 TOS1 OS1 AGND sg13_hv_nmos w=1u l=0.6u
-XMO2 F2 TOS2 OS2 AGND sg13_hv_nmos w=1u l=0.6u
-XMO3 F2 TOS3 OS3 AGND sg13_hv_nmos w=1u l=0.6u
-XMO4 F2 TOS4 OS4 AGND sg13_hv_nmos w=1u l=0.6u
-XMO5 F2 TOS5 OS5 AGND sg13_hv_nmos w=1u l=0.6u
-XMOF F1 VDDC OSF AGND sg13_hv_nmos w=1u l=0.6u
-XMD0 OS0 IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=1
-XMD1 OS1 IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=2
-XMD2 OS2 IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=4
-XMD3 OS3 IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=8
-XMD4 OS4 IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=16
-XMD5 OS5 IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=32
-XMDF OSF IBSNS AGND AGND sg13_hv_nmos w=0.5u l=23u m=32
+* The step is a code current through XRP, between LX and the input select, so
+* it shifts INP by 0.25 mV a code. XRN and a fixed 32 units shift INN the same
+* way, which makes code 32 zero. The unit current is VDDC less a VSG over
+* XRREF, a like resistor, so the step keeps only the ratio of the rppd
+* resistors and VDDC. The diode runs at 4 uA a square, where the PMOS VSG has
+* no temperature slope.
+XMRP REF REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+XRREF REF AGND AGND rppd w=0.5u l=1060u b=0
+XMT0 OD0 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=1
+XMT1 OD1 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=2
+XMT2 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=4
+XMT3 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=8
+XMT4 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=16
+XMT5 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+XMS0 OD0 TOS0 D AGND sg13_hv_nmos w=1u l=0.6u
+XMS1 OD1 TOS1 D AGND sg13_hv_nmos w=1u l=0.6u
+XMS2 OD2 TOS2 D AGND sg13_hv_nmos w=1u l=0.6u
+XMS3 OD3 TOS3 D AGND sg13_hv_nmos w=1u l=0.6u
+XMS4 OD4 TOS4 D AGND sg13_hv_nmos w=1u l=0.6u
+XMS5 OD5 TOS5 D AGND sg13_hv_nmos w=1u l=0.6u
+* The code current goes to ground in the off-time. Switched onto N, which
+* follows LX to 4 V, the source drains would charge to VDDC and kick INP by
+* about 0.6 V at every turn-on.
+XMSN D ON N AGND sg13_hv_nmos w=2u l=0.6u
+XMSD D ONB AGND AGND sg13_hv_nmos w=2u l=0.6u
+* The code current flows into LX, so the input switches carry none and their
+* resistance stays out of the step.
+XRP LX N AGND rppd w=2u l=15.4u b=0
+XMTN M REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+XRN INN M AGND rppd w=2u l=15.4u b=0
+* XMTN's current enters the sense drain and leaves the replica, so the same
+* 32 units are added back at the mirror output.
+XMTC OUT REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
 
 * input select
 * The GN-gated half stops LX at 4 V from reaching the input between ON and
 * the switch edge. The ON-gated half opens first at turn-off.
-XMI1 LX GN IM AGND sg13_hv_nmos w=2u l=0.6u
+XMI1 N GN IM AGND sg13_hv_nmos w=2u l=0.6u
 XMI2 IM ON INP AGND sg13_hv_nmos w=2u l=0.6u
 XMI3 INP ONB VB15 AGND sg13_hv_nmos w=1u l=0.6u
 XMIP ONB ON VDDC VDDC sg13_hv_pmos w=2u l=0.5u

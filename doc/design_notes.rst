@@ -59,6 +59,46 @@ Sense path
   'timestep too small' at node lxf in its valley run, the only one of 24 samples. The stop
   repeated in a run of that corner alone (1.454 us, the turn-off of the valley on-time) and went
   away with the LX capacitor of the power stage (simulator notes).
+- The offset step was a bias current into the folding node, so its input-referred size followed
+  the pair's gm, 0.17, 0.22 and 0.30 mV at ss_cold, tt and ff_hot (``blk_sense_steps``). The
+  step is now a code current through a 2 kOhm rppd between LX and the input select, with a
+  fixed 32 units through a like resistor in front of INN for the zero at code 32. The unit is
+  VDDC less a PMOS VSG across a like rppd, with the diode at 4 uA a square, where the VSG has no
+  temperature slope. The step is 0.252, 0.247 and 0.255 mV at 27 C (tt, ss and ff) and moves at
+  most 0.71 % from -40 to 125 C (``blk_sense_steps``).
+- The fixed 32 units in front of INN flow into the sense drain and leave the replica, about 2 %
+  at 200 mA, which the offset trim would cancel only at the trim temperature. The same 32 units
+  are added back at the mirror output.
+- sense_offset read a mean of -7.7 mV after that change, because it measured from INP, which now
+  carries the code-32 shift. It measures from LX now, so it includes the trim network.
+- A plain NMOS booster on the folding cascodes held F at an NMOS VGS, 0.61 V at tt and 0.71 V
+  at ss_cold, which left XM6 0.22 V at the low VG of the replica cascode, and its 20 um gate
+  on F cost 5 degrees (52.5 degrees at ff_hot, ``sense_loop``). The booster now sees F through
+  a PMOS follower.
+- With a 0.5/4 booster behind the follower F rose to 0.63 V at ff_hot, the pair left
+  saturation and the amplifier gain fell to 45 dB (``sense_loop``, ff_hot). The booster W/L
+  was quartered.
+- With a 0.5/2 booster F was only 0.22 V at -40 C, so the sinks sat at the edge of saturation
+  (7.8 uS instead of 0.8 uS), and the boosters' mismatch times that conductance moved the offset
+  with temperature. After trim sense_trim read 2.30 % at ss_cold sample 3 and 1.70 % at sample
+  5, and over 12 ss mismatch samples the offset moved 0.19 mV rms from 27 to -40 C against
+  0.08 mV before. A 1/4 booster puts F at 0.31 V at -40 C and brings the move back to 0.09 mV.
+- With the trim current switched onto N, which follows LX to 4 V, the source drains charged to
+  VDDC in the off-time and kicked INP by about 0.6 V at turn-on, and sense_trim stopped with
+  'timestep too small' at a turn-on edge in tt samples 1 and 2. The code current now goes to
+  ground through an ONB switch in the off-time.
+- In the 10 mA valley case at ff_hot the replica no longer recovered before turn-off in any of
+  8 samples (sense_trim), against 200 to 296 ns before. While the replica is cut off VG falls
+  onto F and the booster drives its cascode gate to the rail. Diode clamps from each cascode
+  gate to TAIL (1/4) bring it back to 262 to 323 ns. A 0.5/4 clamp to F leaked 0.15 uA and cut
+  the gain to 68 dB, and a 0.5/20 clamp to TAIL clamped too high to help.
+- Loop phase margin was 57.5 degrees at ff_hot. Cascodes XM5 and XM6 at L = 1 um (the boosters
+  give the gain), the PMOS mirror at 4/1 instead of 8/2 and a 2 kOhm zero resistor in series
+  with the compensation capacitor give 72.8 degrees at ff_hot, 75.9 at tt and 78.1 at ss_cold
+  (``sense_loop``), and the amplifier gain is 97 to 119 dB.
+- The 10 mA valley case at tt now misses the 5 % band at turn-off in samples 5 and 6 of 8
+  (sense_trim), by about 0.5 mA: the replica trails the ramp by 7.2 mA at 133 mA, against
+  5.7 mA before. Not mended yet.
 
 Power stage, timing and selector
 --------------------------------

@@ -16,7 +16,8 @@ XDUT lx gn 0 0 vddc on test 0 0 0 0 0 hi 0 0 0 0 hi ibsns isns atest sense_core
 op
 let ir = i(vm)*1000/0.3
 print v(lx) v(xdut.sd) v(xdut.x1.inp) v(xdut.x1.vg) v(xdut.x1.pc) v(xdut.x1.pg) v(xdut.x1.mx) v(xdut.x1.out)
-print v(xdut.x1.f1) v(xdut.x1.f2) v(xdut.x1.o1) v(xdut.x1.p1) v(xdut.x1.ncb) v(xdut.x1.pcb) v(xdut.x1.vb15) v(xdut.x1.tail) v(xdut.x1.pb) v(ibsns)
+print v(xdut.x1.f1) v(xdut.x1.f2) v(xdut.x1.b1) v(xdut.x1.b2) v(xdut.x1.o1) v(xdut.x1.p1) v(xdut.x1.pcb) v(xdut.x1.vb15) v(xdut.x1.tail) v(xdut.x1.pb) v(ibsns)
+print v(xdut.x1.n) v(xdut.x1.m) v(xdut.x1.ref)
 print i(vm) ir i(vddc)
 print @n.xdut.x1.xm2.nsg13_hv_pmos[ids]
 print @n.xdut.x1.xm2.nsg13_hv_pmos[gm]
