@@ -116,9 +116,11 @@ XMTL VCLTRK PB VDDC VDDC sg13_hv_pmos w=16u l=4u
 XCTM VCLTRK TRKB cap_cmim w=18u l=18u
 
 * type II network
-XRZ VC CCN AGND rhigh w=0.5u l=125u b=0
-XCC CCN AGND cap_cmim w=216u l=216u
-XCP VC AGND cap_cmim w=36.5u l=36.5u
+* A third of the former capacitance at three times the resistance keeps the zero near 6.7 kHz
+* and lets the 2 uA output move VC three times faster after a load step.
+XRZ VC CCN AGND rhigh w=0.5u l=375u b=0
+XCC CCN AGND cap_cmim w=124.7u l=124.7u
+XCP VC AGND cap_cmim w=21.1u l=21.1u
 
 * disable
 XMVCR VC ENB AGND AGND sg13_hv_nmos w=1u l=0.6u
