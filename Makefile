@@ -43,7 +43,7 @@ test-mode:
 
 # start-up into 100 mA at the three corners, about an hour of CPU each
 startup-100ma:
-	$(SIGNOFF) sim benches/extra.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at iload=0.1 --at tstop=152e-6 --out build/startup_100ma
+	$(SIGNOFF) sim benches/extra.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.6 --at iload=0.1 --out build/startup_100ma
 
 # block testbenches at the three corners, one run a corner, because a run over several VIN
 # values refuses the testbenches that never use {vdd}

@@ -2,11 +2,13 @@ boost converter load steps from steady state
 
 * Settings for the converter runs, as in the steady-state testbench.
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+.options klu
 
-* 10 to 100 mA at 10 us, down to 80 mA at 45 us, then 80 to 100 mA at 70 us; the small step
-* stays under the fast-sink threshold
+* 10 to 100 mA at 4 us, down to 80 mA at 24 us, then 80 to 100 mA at 34 us, each rising step
+* with the 20 cycles that the ring ratio reads after it. The small step stays under the fast-sink
+* threshold.
 .param ilo=0.01 imid=0.08 ihi=0.1
-.param tlarge=10u tdown=45u tsmall=70u
+.param tlarge=4u tdown=24u tsmall=34u tstop=54u
 .param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*ilo/(vdd*eff0)}
@@ -36,7 +38,7 @@ Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 
 .ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
 .ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
 
-.tran 0.05n 100u 0 {tmax} uic
+.tran 0.05n {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -5,6 +5,7 @@ boost converter in steady state from initial conditions
 * keep the step small as each edge starts. The operating point does not converge, so the run starts
 * from its initial conditions (uic).
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+.options klu
 
 .param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
@@ -14,7 +15,7 @@ boost converter in steady state from initial conditions
 * 100 mA (ff_hot) settled, from the estimated peak current and duty
 .param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.305}
 .param vpre={vout0}
-.param tstop={iload < 0.03 ? 50u : 40u}
+.param tstop=25u
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
