@@ -6,23 +6,35 @@ TYPICAL := build/typical
 CROSSINGS ?= build/crossings
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all typical check test gate-length signoff power-up test-mode startup-100ma blocks crossings clean
+.PHONY: all typical typical-steady typical-startup check test gate-length signoff power-up test-mode startup-100ma blocks crossings clean
 
 all: typical
 
-# converter at typical: steady state at 2.0 V and 50 mA, then start-up at 1.6 V and 10 mA
-typical:
+# Python packages, installed again only when the list changes
+PACKAGES := build/requirements.stamp
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+# converter at typical, the two runs side by side: steady state at 2.0 V and 50 mA, start-up at
+# 1.6 V and 10 mA
+typical: $(PACKAGES)
+	$(MAKE) -j2 typical-steady typical-startup
+
+typical-steady: $(PACKAGES)
 	$(SIGNOFF) sim signoff/boost.toml steady --corner tt --at vdd=2.0 --at iload=0.05 --out $(TYPICAL)/steady
 	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/steady -name steady.dat | head -n 1) doc/img/steady_tt.png "steady state, tt, 2.0 V, 50 mA"
+
+typical-startup: $(PACKAGES)
 	$(SIGNOFF) sim signoff/boost.toml startup --corner tt --at vdd=1.6 --at iload=0.01 --out $(TYPICAL)/startup
 	$(PYTHON) -m kolsense.plot $$(find $(TYPICAL)/startup -name startup.dat | head -n 1) doc/img/startup_tt.png "start-up, tt, 1.6 V, 10 mA"
 
 check: test gate-length signoff
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-gate-length:
+gate-length: $(PACKAGES)
 	$(PYTHON) -m kolsense.gate_length circuits/gate_exceptions.txt $(filter-out circuits/boost.sp,$(CIRCUITS))
 
 # every configuration, whole; SIGNOFF OPEN (listed rows only) exits 0
