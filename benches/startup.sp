@@ -33,16 +33,23 @@ set wr_vecnames
 save v(clk_src) v(en_src) v(vout) i(lbench) v(xdut.vddc) v(xdut.xcore.gn)
 
 * The run goes on in 5 us chunks and ends once VOUT has held the 3 % band for 25 us, or at tstop.
+* Each chunk ends 50 ns before a clock edge, where no switch moves, because a resume on the whole
+* microsecond, where the maximum-duty turn-off falls, stopped with 'timestep too small'.
+* A chunk that ends short of its stop time is a failed run, and no waveform is written.
 let chunk = 5e-6
 let hold = 25e-6
 let band = 0.03*3.3
-let tnext = 30e-6
+let tnext = 30.15e-6
+let most = floor((tstop - tnext)/chunk) + 2
+let count = 0
+let done = 0
+let failed = 0
 stop when time gt $&tnext
 run
-let done = 0
 while done eq 0
   let t = time
   let last = t[length(t) - 1]
+  let count = count + 1
   let outside = abs(v(vout) - 3.3) gt band
   let held = last - vecmax(outside*t)
   if held ge hold
@@ -52,18 +59,32 @@ while done eq 0
     let done = 1
   end
   if done eq 0
+    if last lt tnext
+      let failed = 1
+      let done = 1
+    end
+    if count gt most
+      let failed = 1
+      let done = 1
+    end
+  end
+  if done eq 0
     delete all
     let tnext = tnext + chunk
     stop when time gt $&tnext
     resume
   end
 end
-let clk = v(clk_src)
-let en = v(en_src)
-let vo = v(vout)
-let vddc = v(xdut.vddc)
-let il = i(lbench)
-let gn = v(xdut.xcore.gn)
-wrdata startup.dat clk en vo vddc il gn
+if failed eq 1
+  echo "run ended short at $&last s"
+else
+  let clk = v(clk_src)
+  let en = v(en_src)
+  let vo = v(vout)
+  let vddc = v(xdut.vddc)
+  let il = i(lbench)
+  let gn = v(xdut.xcore.gn)
+  wrdata startup.dat clk en vo vddc il gn
+end
 .endc
 .end
