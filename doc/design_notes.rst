@@ -276,3 +276,16 @@ Converter testbenches
   converter run finished at every corner (start-up at tt in 74.9 us, load step at tt to its end)
   and all 24 trim samples finished. The capacitor is discharged by the low-side switch at each
   turn-on, and the efficiency at tt, 2.0 V and 50 mA stayed at 91.1 % in the same run.
+- CI simulated about 1,100 converter microseconds and took 87 to 101 minutes on 8 cores. The
+  steady runs are 25 us long now, the load-step run 54 us, and the start-up run ends once VOUT
+  has held the 3 % band for 25 us. The 25 us steady run at tt, 2.0 V and 50 mA gave the same
+  figures with KLU as with the default sparse solver (VOUT within 0.2378 % of 3.3 V, drift
+  0.534 mV and efficiency 91.03 % in both, ipk_jitter 0.2877 and 0.2882 %) in 712 s instead of
+  802 s of one core, so every converter testbench uses KLU.
+- The start-up run goes on in chunks (``stop when`` and ``resume``). With chunks ending on the
+  whole microsecond the tt run at 1.6 V and 10 mA stopped with 'timestep too small' at the PMOS
+  gate as it resumed at 55.0 us, where the maximum-duty turn-off falls, and the control loop then
+  started the analysis again from 0 s. A 9 us steady run at tt with a resume every microsecond ran
+  through with the stops on the whole microsecond and with the stops 50 ns before the clock edge.
+  The chunks now end 50 ns before a clock edge, where no switch moves, and a chunk that ends short
+  of its stop time fails the run without a waveform.
