@@ -75,14 +75,75 @@ XMCL2 B2 B2 TAIL AGND sg13_hv_nmos w=1u l=4u
 * XRREF, a like resistor, so the step keeps only the ratio of the rppd
 * resistors and VDDC. The diode runs at 4 uA a square, where the PMOS VSG has
 * no temperature slope.
-XMRP REF REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+* Every unit is an instance of its own, so each draws its own mismatch. The
+* 32-unit devices are one instance of 32 unit fingers.
+XMRP REF REF VDDC VDDC sg13_hv_pmos w=16u l=16u ng=32
 XRREF REF AGND AGND rppd w=0.5u l=1060u b=0
-XMT0 OD0 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=1
-XMT1 OD1 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=2
-XMT2 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=4
-XMT3 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=8
-XMT4 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=16
-XMT5 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+XMU0_0 OD0 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU1_0 OD1 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU1_1 OD1 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU2_0 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU2_1 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU2_2 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU2_3 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_0 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_1 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_2 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_3 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_4 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_5 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_6 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU3_7 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_0 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_1 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_2 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_3 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_4 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_5 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_6 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_7 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_8 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_9 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_10 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_11 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_12 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_13 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_14 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU4_15 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_0 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_1 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_2 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_3 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_4 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_5 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_6 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_7 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_8 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_9 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_10 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_11 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_12 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_13 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_14 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_15 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_16 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_17 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_18 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_19 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_20 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_21 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_22 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_23 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_24 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_25 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_26 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_27 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_28 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_29 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_30 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU5_31 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+* The drains of an off bit float up to VDDC and empty into D when the bit
+* turns on, so a code change kicks the input once. The codes are static in use.
 XMS0 OD0 TOS0 D AGND sg13_hv_nmos w=1u l=0.6u
 XMS1 OD1 TOS1 D AGND sg13_hv_nmos w=1u l=0.6u
 XMS2 OD2 TOS2 D AGND sg13_hv_nmos w=1u l=0.6u
@@ -97,11 +158,11 @@ XMSD D ONB AGND AGND sg13_hv_nmos w=2u l=0.6u
 * The code current flows into LX, so the input switches carry none and their
 * resistance stays out of the step.
 XRP LX N AGND rppd w=2u l=15.4u b=0
-XMTN M REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+XMZN M REF VDDC VDDC sg13_hv_pmos w=16u l=16u ng=32
 XRN INN M AGND rppd w=2u l=15.4u b=0
-* XMTN's current enters the sense drain and leaves the replica, so the same
+* XMZN's current enters the sense drain and leaves the replica, so the same
 * 32 units are added back at the mirror output.
-XMTC OUT REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u m=32
+XMZO OUT REF VDDC VDDC sg13_hv_pmos w=16u l=16u ng=32
 
 * input select
 * The GN-gated half stops LX at 4 V from reaching the input between ON and
@@ -119,32 +180,63 @@ XRK KA AGND AGND rppd w=1u l=57u b=0
 * replica cascode
 * At VDDC = 1.6 V it runs in triode with its gate near the rail. Any wider
 * gains little range and lowers VG at 3.3 V, which costs amplifier gain hot.
-XMC PC VG SD AGND sg13_hv_nmos w=120u l=0.6u ng=12
+XMC PG VG SD AGND sg13_hv_nmos w=120u l=0.6u ng=12
 
 * cascoded mirror
-* XRM (600 Ohm) puts 0.12 to 0.24 V across XMM1 at 200 to 400 uA, which
-* biases the cascodes without a separate branch.
-* At VDDC = 1.6 V the gate drop of XMM1 plus the drop on XRM leaves PC
-* just above the switch drain, so the widths keep that gate drop low.
-XMM1 MX PG VDDC VDDC sg13_hv_pmos w=338.4u l=1u ng=36
-XMM2 PG PC MX VDDC sg13_hv_pmos w=360u l=0.5u ng=36
-XRM PG PC AGND rppd w=10u l=23u b=0
-XMM3 MY PG VDDC VDDC sg13_hv_pmos w=360u l=1u ng=36
-XMM4 OUT PC MY VDDC sg13_hv_pmos w=360u l=0.5u ng=36
+* The cascode gates sit at a fixed bias CB, so the two mirror devices see the
+* same Vds, about 0.3 V, whatever the signal. Every mirror and gain-trim finger
+* is 1.47 um wide, so the narrow-width effect is common to all of them.
+XMM1 MX PG VDDC VDDC sg13_hv_pmos w=338.1u l=1u ng=230
+XMM2 PG CB MX VDDC sg13_hv_pmos w=480u l=1u ng=40
+XMM3 MY PG VDDC VDDC sg13_hv_pmos w=360.15u l=1u ng=245
+XMM4 OUT CB MY VDDC sg13_hv_pmos w=480u l=1u ng=40
+
+* cascode bias
+* 0.3 V on XRC above a diode at the cascodes' current density near 300 uA
+XMCB CB CB CS VDDC sg13_hv_pmos w=4u l=1u
+XRC VDDC CS AGND rppd w=0.5u l=231u b=0
+XMB8 CB IBSNS AGND AGND sg13_hv_nmos w=2u l=2u
 
 * gain trim
 * 0.4 % units of the output device in the input leg. A unit is in while its
 * bit is low, so a higher code gives a higher gain.
-XMG0 TR0 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=1
-XMG1 TR1 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=2
-XMG2 TR2 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=4
-XMG3 TR3 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=8
-XMG4 TR4 PG VDDC VDDC sg13_hv_pmos w=1.44u l=1u m=16
-XMH0 MX TGN0 TR0 VDDC sg13_hv_pmos w=3u l=0.5u
-XMH1 MX TGN1 TR1 VDDC sg13_hv_pmos w=3u l=0.5u
-XMH2 MX TGN2 TR2 VDDC sg13_hv_pmos w=3u l=0.5u
-XMH3 MX TGN3 TR3 VDDC sg13_hv_pmos w=6u l=0.5u
-XMH4 MX TGN4 TR4 VDDC sg13_hv_pmos w=12u l=0.5u
+XMG0_0 TR0 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG1_0 TR1 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG1_1 TR1 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG2_0 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG2_1 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG2_2 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG2_3 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_0 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_1 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_2 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_3 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_4 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_5 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_6 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG3_7 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_0 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_1 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_2 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_3 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_4 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_5 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_6 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_7 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_8 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_9 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_10 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_11 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_12 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_13 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_14 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG4_15 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+* 2 um of switch a unit, so every unit loses the same drop
+XMH0 MX TGN0 TR0 VDDC sg13_hv_pmos w=2u l=0.5u
+XMH1 MX TGN1 TR1 VDDC sg13_hv_pmos w=4u l=0.5u
+XMH2 MX TGN2 TR2 VDDC sg13_hv_pmos w=8u l=0.5u
+XMH3 MX TGN3 TR3 VDDC sg13_hv_pmos w=16u l=0.5u
+XMH4 MX TGN4 TR4 VDDC sg13_hv_pmos w=32u l=0.5u
 
 * output select
 * XMQ1 has only VDDC less ISNS as gate drive in start-up, 1.1 V at 1.6 V

@@ -99,6 +99,49 @@ Sense path
 - The 10 mA valley case at tt now misses the 5 % band at turn-off in samples 5 and 6 of 8
   (sense_trim), by about 0.5 mA: the replica trails the ramp by 7.2 mA at 133 mA, against
   5.7 mA before. Not mended yet.
+- The instance name XMTN stood for both the fixed 32 units in front of INN and the NMOS of the
+  TEST inverter in ``sense_core_body``. The 32-unit sources are XMZN (INN side) and XMZO (mirror
+  output) now.
+- The trim units were kit devices copied with m=, which share one mismatch draw. The kit's 3 nm
+  width and length draws do not shrink with m either, so a 32-unit bit moved like one 0.5 um
+  device. Every offset and gain unit is an instance of its own now (63 and 31 of them), and the
+  32-unit sources XMRP, XMZN and XMZO are single devices of 32 unit fingers.
+- The mirror's cascodes took their bias from the signal current through XRM, so the mirror
+  devices took their Vds from the signal (0.156 V at tt and 200 mA, 0.255 V at 400 mA) and the
+  legs differed by 6.8 to 7.3 mV, at 0.1 % of gain a mV. The
+  cascode gates now sit at a fixed bias CB, 0.3 V on a 120 kOhm rppd above a diode at the
+  cascodes' current density, and the cascodes are 1 um long. The replica drain is the mirror
+  gate PG. At 300 mA and VDDC 3.3 V the mirror devices sit at 0.315, 0.350 and 0.284 V and the
+  legs differ by 2.0, 1.8 and 2.5 mV at tt, ss_cold and ff_hot (``blk_sense_amp``). After trim
+  sense_trim reads at most 0.27 % at tt, 0.51 % at ss_cold and 0.78 % at ff_hot, against 1.14 %
+  at ff_hot with the old mirror and the same seeds. Without the XRM drop the replica drain has
+  more headroom, and the readable current at VDDC 1.6 V is 0.471 A at ss_cold and 0.548 A at tt
+  (``blk_sense_range``). The bias branch adds 2.5 uA, so the core draws 108.8 uA at tt and
+  111.3 uA at ff_hot (``blk_sense_amp``).
+- With 1.44 um gain units beside 9.4 um mirror fingers the gain step was 0.38 to 0.39 % a code
+  (sense_trim, ff_hot). Every mirror finger and gain unit is 1.47 um wide now. Because the units
+  sit in the input leg, a code still moves the gain by one unit over the whole input width, so
+  the single-code step runs from 0.377 % at code 0 to 0.426 % at code 30 (``blk_sense_steps``,
+  tt).
+- The first one-code walk of the trim procedure left the codes of its last probe in the deck, so
+  the switching readings were taken one gain code off, and TEST and switching differed by about
+  0.4 %. The kept codes are applied again before the switching runs.
+- With the codes moved inside one transient, samples stopped with 'timestep too small' inside
+  the code edge: two of eight at ss_cold with a 2 ns edge, one at tt with 20 ns and two at ff_hot
+  with 200 ns. The unit drains of an off bit float up to VDDC and empty into D when the bit turns
+  on. Each pair of codes now gets a TEST transient of its own, which starts from an operating
+  point at those codes.
+- The code sweep in ``blk_sense_steps`` lost its vectors at every operating point, because
+  ngspice puts a vector made after an op into that op's plot, which the next op replaces. The
+  loop vectors are made before the first op. With eight copies of the core in one deck the sweep
+  took minutes a corner, so the testbench has one core now and sets the bits with alter.
+- In the 10 mA valley case every tt sample now recovers before turn-off (276 to 296 ns), but at
+  ff_hot one of eight samples misses the band (sense_trim). With the node voltages saved (ff_hot, sample 8) SD trails LX by about 4 mV from
+  150 to 400 ns after turn-on. VG sits at 0.4 to 0.65 V at these low replica currents, under
+  the level that the folding node F2 needs for XM6 to stay saturated, so the booster drives B2
+  to its clamp and the amplifier gain collapses until VG passes about 0.6 V. A smaller
+  compensation capacitor (0.43 pF) takes off only 0.8 mA, and a capacitor on CB nothing. At
+  ss_cold the case misses in every sample, as before. Not mended yet.
 
 Power stage, timing and selector
 --------------------------------

@@ -25,6 +25,8 @@ STEP_TOLERANCE = 2.0
 # Moving the codes by 15 and 7 toggles the low bits, which set most trims.
 OFFSET_MOVE = 15
 GAIN_MOVE = 7
+# A code estimated from the wide move can sit a code or two off where the bits carry.
+MAX_WALK = 3
 
 # trim conditions
 TRIM_TEMP = 27
@@ -104,6 +106,58 @@ def codes(mid, offset_step, gain_step):
         if not 0 < code < top:
             raise TrimError(f"{name} code {code} is at or beyond the end of its range (0 to {top})")
     return offset_code, gain_code
+
+
+def direction(residual):
+    return 1 if residual >= 0 else -1
+
+
+def offset_residual(reading, offset_step):
+    """Offset left at a code, in codes: a positive value wants a higher code."""
+    return reading.offset / offset_step
+
+
+def gain_residual(reading, gain_step):
+    return (TARGET_GAIN / reading.gain - 1) / gain_step
+
+
+def descend(read, code, first, residual, top):
+    """Moves a code one at a time towards its residual while that makes the residual smaller.
+
+    read(code) gives the reading at a code and first is the reading at the starting code. Returns
+    the code kept and its reading, the code one further and its reading (the single-code step),
+    and the number of codes moved.
+    """
+    step_to = direction(residual(first))
+    best_code, best = code, first
+    candidate_code = code + step_to
+    candidate = read(candidate_code)
+    neighbour = (candidate_code, candidate)
+    moved = 0
+    while (abs(residual(candidate)) < abs(residual(best)) and 0 < candidate_code < top
+           and moved < MAX_WALK):
+        best_code, best = candidate_code, candidate
+        moved += 1
+        if abs(residual(best)) <= 0.5 or moved == MAX_WALK:
+            break
+        candidate_code += step_to
+        candidate = read(candidate_code)
+    return best_code, best, neighbour, moved
+
+
+def gain_shift_pct(tested, used):
+    """Gain read in use less gain read in TEST, largest in size, from (current, replica) pairs."""
+    if len(tested) != len(used) or not tested:
+        raise TrimError(f"{len(tested)} TEST readings against {len(used)} in use")
+    shifts = []
+    for (trim_current, trim_replica), (current, replica) in zip(tested, used):
+        values = (trim_current, trim_replica, current, replica)
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise TrimError(f"garbled readings {tested} and {used}")
+        if trim_current <= 0 or current <= 0:
+            raise TrimError(f"switch current {min(trim_current, current):.4g} A is not positive")
+        shifts.append((replica / current - trim_replica / trim_current) / TARGET_GAIN * 100)
+    return max(shifts, key=abs)
 
 
 def gain_error_pct(current, replica):
@@ -261,28 +315,35 @@ def reading(data, time):
     return sample(data, "i(vml)", time), sample(data, "i(vat)", time)
 
 
-# TEST timing: mid codes at both currents, then both codes moved, at both currents
+# TEST timing: one transient a pair of codes, each current held for 0.5 us
 SETTLE = 0.5e-6
 HOLD = 0.5e-6
-TRIM_TIMES = [SETTLE + index * HOLD for index in range(4)]
+TRIM_TIMES = [SETTLE, SETTLE + HOLD]
 TEST_VECTORS = ["i(vml)", "i(vat)", "v(lx)"]
 
 
-def trim_points(data):
+def trim_points(mid, moved):
     """Readings at the mid codes, readings with the codes moved, and the switch resistance."""
-    readings = [reading(data, time) for time in TRIM_TIMES]
-    ron = sample(data, "v(lx)", TRIM_TIMES[0]) / readings[0][0]
+    at_mid = [reading(mid, time) for time in TRIM_TIMES]
+    at_moved = [reading(moved, time) for time in TRIM_TIMES]
+    ron = sample(mid, "v(lx)", TRIM_TIMES[0]) / at_mid[0][0]
     if not ron > 0:
         raise measure.MeasureError(f"switch resistance {ron:.4g} Ohm")
-    return readings[:2], readings[2:], ron
+    return at_mid, at_moved, ron
+
+
+# Every transient starts from an operating point at its own codes. A bit that turns on
+# empties its floating unit drains into the input, and code edges of 2, 20 and 200 ns inside
+# a transient stopped ss_cold, tt and ff_hot samples with 'timestep too small'.
+def trim_mode_run(spice, name, offset_code, gain_code, currents):
+    first, end = TRIM_TIMES
+    forced = [(0, currents[0]), (first, currents[0]), (first + 50e-9, currents[1]), (end, currents[1])]
+    spice.run([f"alter @il[pwl] = {pwl(forced)}", *code_lines(held(offset_code, end), held(gain_code, end))])
+    return spice.tran(name, end, 5e-9, TEST_VECTORS)
 
 
 def trim_readings(spice):
-    low, high = TRIM_CURRENTS
-    first, second, third, end = TRIM_TIMES
-    edge = 50e-9
-    forced = [(0, low), (first, low), (first + edge, high), (third, high), (third + edge, low), (end, low)]
-    moved = second + 2e-9
+    end = TRIM_TIMES[-1]
     spice.run([
         f"option temp={TRIM_TEMP}",
         f"alter VIN dc={TRIM_VIN}",
@@ -290,23 +351,16 @@ def trim_readings(spice):
         f"alter @von[pwl] = {pwl(held(VDDC, end))}",
         f"alter @vgn[pwl] = {pwl(held(VDDC, end))}",
         f"alter @vps[pwl] = {pwl(held(VOUT, end))}",
-        f"alter @il[pwl] = {pwl(forced)}",
-        *code_lines([(0, OFFSET_MID), (second, OFFSET_MID), (moved, OFFSET_MID + OFFSET_MOVE), (end, OFFSET_MID + OFFSET_MOVE)],
-                    [(0, GAIN_MID), (second, GAIN_MID), (moved, GAIN_MID + GAIN_MOVE), (end, GAIN_MID + GAIN_MOVE)]),
     ])
-    return trim_points(spice.tran("trim", end, 5e-9, TEST_VECTORS))
+    mid = trim_mode_run(spice, "trim_mid", OFFSET_MID, GAIN_MID, TRIM_CURRENTS)
+    moved = trim_mode_run(spice, "trim_moved", OFFSET_MID + OFFSET_MOVE, GAIN_MID + GAIN_MOVE, TRIM_CURRENTS[::-1])
+    return trim_points(mid, moved)
 
 
 def check_readings(spice, offset_code, gain_code):
-    """TEST readings at 27 C with the codes applied."""
-    low, high = TRIM_CURRENTS
-    first, end = TRIM_TIMES[:2]
-    spice.run([
-        f"alter @il[pwl] = {pwl([(0, low), (first, low), (first + 50e-9, high), (end, high)])}",
-        *code_lines(held(offset_code, end), held(gain_code, end)),
-    ])
-    data = spice.tran("check", end, 5e-9, TEST_VECTORS)
-    return [reading(data, time) for time in (first, end)]
+    """TEST readings at 27 C and at both trim currents with the codes applied."""
+    data = trim_mode_run(spice, "check", offset_code, gain_code, TRIM_CURRENTS)
+    return [reading(data, time) for time in TRIM_TIMES]
 
 
 EDGE_STEP = 1e-9
@@ -394,21 +448,51 @@ def run(folder, header, netlist, temp, vin):
         figures["gain_mid_pct"] = (mid.gain / TARGET_GAIN - 1) * 100
         check_steps(figures["offset_step_mv"], figures["gain_step_pct"])
         offset_code, gain_code = codes(mid, offset_step, gain_step)
+        figures["offset_estimate"] = offset_code
+        figures["gain_estimate"] = gain_code
+
+        # one code at a time from the estimate
+        readings = {}
+
+        def read(offset, gain):
+            if (offset, gain) not in readings:
+                readings[offset, gain] = check_readings(spice, offset, gain)
+            return sensed(*readings[offset, gain])
+
+        start = read(offset_code, gain_code)
+        estimate = offset_code
+        offset_code, at_offset, (probe_code, probe), moved = descend(
+            lambda code: read(code, gain_code), offset_code, start,
+            lambda reading: offset_residual(reading, offset_step), 2**OFFSET_BITS - 1)
+        single, _ = steps(start, probe, probe_code - estimate, 1)
+        figures["offset_step_single_mv"] = single * ron * 1e3
+        figures["offset_walk"] = moved
+
+        estimate = gain_code
+        gain_code, _, (probe_code, probe), moved = descend(
+            lambda code: read(offset_code, code), gain_code, at_offset,
+            lambda reading: gain_residual(reading, gain_step), 2**GAIN_BITS - 1)
+        _, single = steps(at_offset, probe, 1, probe_code - estimate)
+        figures["gain_step_single_pct"] = single * 100
+        figures["gain_walk"] = moved
+        check_steps(figures["offset_step_single_mv"], figures["gain_step_single_pct"])
         figures["offset_code"] = offset_code
         figures["gain_code"] = gain_code
 
+        # The codes last applied are those of the last probe, so the kept codes go in again.
         checked = check_readings(spice, offset_code, gain_code)
         figures["trim_gain_error_pct"] = worst_gain_error_pct(checked)
+
+        # TEST against switching at the trim conditions, then in use at the corner
+        at_trim = switching_readings(spice, TRIM_TEMP, TRIM_VIN)
+        figures["test_to_switching_pct"] = gain_shift_pct(checked, [at_trim[0], at_trim[-1]])
 
         switching = switching_readings(spice, temp, vin)
         for (current, replica), nominal in zip(switching, CURRENTS):
             figures[f"gain_error_{round(nominal * 1000)}ma_pct"] = gain_error_pct(current, replica)
         figures["gain_error_pct"] = worst_gain_error_pct(switching)
+        figures["trim_to_use_pct"] = gain_shift_pct(checked, [switching[0], switching[-1]])
 
-        # gain in use less gain in TEST, at 200 and 400 mA
-        shifts = [(used / current - tested / trim_current) / TARGET_GAIN * 100
-                  for (trim_current, tested), (current, used) in zip(checked, [switching[0], switching[-1]])]
-        figures["trim_to_use_pct"] = max(shifts, key=abs)
         recovery, recovered = valley_recovery_ns(spice, temp, vin)
         figures["recover_ns"] = recovery
         figures["recovered"] = int(recovered)

@@ -45,7 +45,7 @@ def test_codes_of_opposite_sensor():
 
 
 def test_trim_case_file():
-    at_mid, at_moved, ron = trim.trim_points(read_case("trim_good.dat"))
+    at_mid, at_moved, ron = trim.trim_points(read_case("trim_mid.dat"), read_case("trim_moved.dat"))
     assert ron == pytest.approx(0.25)
     mid, moved = trim.sensed(*at_mid), trim.sensed(*at_moved)
     assert mid.gain == pytest.approx(0.98e-3)
@@ -90,7 +90,9 @@ def test_bad_readings_fail(first, second):
 @pytest.mark.parametrize("name", ["trim_missing.dat", "trim_garbled.dat", "trim_short.dat", "no_such_file.dat"])
 def test_bad_case_files_fail(name):
     with pytest.raises(measure.MeasureError):
-        trim.trim_points(read_case(name))
+        trim.trim_points(read_case(name), read_case("trim_moved.dat"))
+    with pytest.raises(measure.MeasureError):
+        trim.trim_points(read_case("trim_mid.dat"), read_case(name))
 
 
 def test_settings_missing_fail(monkeypatch):
@@ -179,3 +181,95 @@ def test_failures_found_in_output():
     ]
     assert trim.failures(lines) == [lines[2].strip(), lines[3].strip()]
     assert trim.failures(lines[:2]) == []
+
+
+# one code at a time from the estimate
+
+def walker(replica, gain_code=trim.GAIN_MID, offset_code=None):
+    """Reader of the trim cases' sensor along one code, the other held."""
+    low, high = trim.TRIM_CURRENTS
+
+    def read(code):
+        codes = (code, gain_code) if offset_code is None else (offset_code, code)
+        return trim.sensed((low, replica(low, *codes)), (high, replica(high, *codes)))
+    return read
+
+
+def offset_residual(reading):
+    return trim.offset_residual(reading, OFFSET_STEP)
+
+
+def gain_residual(reading):
+    return trim.gain_residual(reading, GAIN_STEP)
+
+
+@pytest.mark.parametrize("start, moved", [(33, 2), (37, 2), (35, 0), (34, 1)])
+def test_offset_walk_from_either_side(start, moved):
+    read = walker(sensor(3.2, 0.0))
+    first = read(start)
+    code, reading, (probe_code, probe), count = trim.descend(read, start, first, offset_residual, 63)
+    assert (code, count) == (35, moved)
+    assert offset_residual(reading) == pytest.approx(0.2)
+    assert probe_code == start + (1 if start < 35.2 else -1)
+    single, _ = trim.steps(first, probe, probe_code - start, 1)
+    assert single == pytest.approx(OFFSET_STEP)
+
+
+@pytest.mark.parametrize("start", [19, 23])
+def test_gain_walk_from_either_side(start):
+    read = walker(sensor(0.0, -0.02), offset_code=trim.OFFSET_MID)
+    first = read(start)
+    code, reading, (probe_code, probe), count = trim.descend(read, start, first, gain_residual, 31)
+    assert (code, count) == (21, 2)
+    assert reading.gain == pytest.approx(trim.TARGET_GAIN * 0.98 * 1.02)
+    _, single = trim.steps(first, probe, 1, probe_code - start)
+    assert single == pytest.approx(GAIN_STEP / (1 + (start - trim.GAIN_MID) * GAIN_STEP))
+
+
+def test_walk_stops_after_its_limit():
+    read = walker(sensor(3.2, 0.0))
+    code, _, _, count = trim.descend(read, 28, read(28), offset_residual, 63)
+    assert (code, count) == (28 + trim.MAX_WALK, trim.MAX_WALK)
+
+
+def test_walk_never_takes_an_end_code():
+    read = walker(sensor(31.4, 0.0))
+    code, _, _, count = trim.descend(read, 61, read(61), offset_residual, 63)
+    assert (code, count) == (62, 1)
+
+
+def test_walk_with_garbled_reading_fails():
+    read = walker(sensor(3.2, 0.0))
+
+    def garbled(code):
+        return trim.sensed((0.2, math.nan), (0.4, 0.4e-3))
+    with pytest.raises(trim.TrimError):
+        trim.descend(garbled, 33, read(33), offset_residual, 63)
+
+
+# TEST reading against the switching reading
+
+def test_gain_shift_known():
+    tested = [(0.2, 0.2e-3), (0.4, 0.4e-3)]
+    used = [(0.2, 0.2006e-3), (0.4, 0.3996e-3)]
+    assert trim.gain_shift_pct(tested, used) == pytest.approx(0.3)
+    assert trim.gain_shift_pct(used, tested) == pytest.approx(-0.3)
+
+
+def test_gain_shift_worst_in_both_orders():
+    tested = [(0.2, 0.2e-3), (0.4, 0.4e-3)]
+    used = [(0.2, 0.2006e-3), (0.4, 0.398e-3)]
+    assert trim.gain_shift_pct(tested, used) == pytest.approx(-0.5)
+    assert trim.gain_shift_pct(tested[::-1], used[::-1]) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("tested, used", [
+    ([(0.2, 0.2e-3)], [(0.2, 0.2e-3), (0.4, 0.4e-3)]),
+    ([], []),
+    ([(0.2, math.nan), (0.4, 0.4e-3)], [(0.2, 0.2e-3), (0.4, 0.4e-3)]),
+    ([(0.2, 0.2e-3), (0.4, 0.4e-3)], [(0.0, 0.2e-3), (0.4, 0.4e-3)]),
+    ([(0.2, 0.2e-3), (0.4, None)], [(0.2, 0.2e-3), (0.4, 0.4e-3)]),
+])
+def test_gain_shift_bad_readings_fail(tested, used):
+    with pytest.raises(trim.TrimError):
+        trim.gain_shift_pct(tested, used)

@@ -15,7 +15,7 @@ XDUT lx gn 0 0 vddc on test 0 0 0 0 0 hi 0 0 0 0 hi ibsns isns atest sense_core
 .control
 op
 let ir = i(vm)*1000/0.3
-print v(lx) v(xdut.sd) v(xdut.x1.inp) v(xdut.x1.vg) v(xdut.x1.pc) v(xdut.x1.pg) v(xdut.x1.mx) v(xdut.x1.out)
+print v(lx) v(xdut.sd) v(xdut.x1.inp) v(xdut.x1.vg) v(xdut.x1.cb) v(xdut.x1.pg) v(xdut.x1.mx) v(xdut.x1.my) v(xdut.x1.out)
 print v(xdut.x1.f1) v(xdut.x1.f2) v(xdut.x1.b1) v(xdut.x1.b2) v(xdut.x1.o1) v(xdut.x1.p1) v(xdut.x1.pcb) v(xdut.x1.vb15) v(xdut.x1.tail) v(xdut.x1.pb) v(ibsns)
 print v(xdut.x1.n) v(xdut.x1.m) v(xdut.x1.ref)
 print i(vm) ir i(vddc)
@@ -49,5 +49,12 @@ print @n.xdut.x1.xmc.nsg13_hv_nmos[gds]
 print @n.xdut.x1.xmc.nsg13_hv_nmos[cgg]
 let os = (v(xdut.sd)-v(lx))*1000
 echo "os_mv = $&os"
+* The replica flows twice from VDDC, through the mirror input and output.
+let supply = (-i(vddc) - 2*i(vm))*1e6
+echo "amp_supply_ua = $&supply"
+let mirror_vds = v(vddc) - v(xdut.x1.mx)
+let leg_mv = (v(xdut.x1.mx) - v(xdut.x1.my))*1000
+echo "mirror_vds_v = $&mirror_vds"
+echo "mirror_leg_mv = $&leg_mv"
 .endc
 .end

@@ -53,7 +53,7 @@ echo "core_off_ua = $&ioff"
 echo "ratio_1v5_300ma = $&r15a"
 echo "ratio_1v5_500ma = $&r15b"
 echo "lx_1v5_500ma = $&lx15"
-print v(lx3) v(xdut3.sd) v(xdut3.x1.vg) v(xdut3.x1.pc) v(xdut3.x1.pg) v(xdut3.x1.mx) v(xdut3.x1.out) v(xdut3.x1.tail) v(xdut3.x1.f2) v(xdut3.x1.p2) v(xdut3.x1.pcb) v(xdut3.x1.o1)
+print v(lx3) v(xdut3.sd) v(xdut3.x1.vg) v(xdut3.x1.cb) v(xdut3.x1.pg) v(xdut3.x1.mx) v(xdut3.x1.my) v(xdut3.x1.out) v(xdut3.x1.tail) v(xdut3.x1.f2) v(xdut3.x1.p2) v(xdut3.x1.pcb) v(xdut3.x1.o1)
 ac lin 1 1meg 1meg
 let cgon = imag(-i(vg))/(2*pi*1e6)*1e12
 let cgoff = imag(-i(vg2))/(2*pi*1e6)*1e12
