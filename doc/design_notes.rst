@@ -325,10 +325,11 @@ Converter testbenches
   figures with KLU as with the default sparse solver (VOUT within 0.2378 % of 3.3 V, drift
   0.534 mV and efficiency 91.03 % in both, ipk_jitter 0.2877 and 0.2882 %) in 712 s instead of
   802 s of one core, so every converter testbench uses KLU.
-- The start-up run goes on in chunks (``stop when`` and ``resume``). With chunks ending on the
-  whole microsecond the tt run at 1.6 V and 10 mA stopped with 'timestep too small' at the PMOS
-  gate as it resumed at 55.0 us, where the maximum-duty turn-off falls, and the control loop then
-  started the analysis again from 0 s. A 9 us steady run at tt with a resume every microsecond ran
-  through with the stops on the whole microsecond and with the stops 50 ns before the clock edge.
-  The chunks now end 50 ns before a clock edge, where no switch moves, and a chunk that ends short
-  of its stop time fails the run without a waveform.
+- The start-up run first went on in 5 us chunks (``stop when`` and ``resume``). The tt run at
+  1.6 V and 10 mA stopped with 'timestep too small' at the PMOS gate as it resumed at 55.0 us,
+  and again with the chunks moved to 50 ns before the clock edge, as it resumed at 55.15 us,
+  after five good resumes each time. A 9 us steady run at tt with a resume every microsecond ran
+  through, so a short check does not show the stop. After the failed resume the
+  control loop started the analysis again from 0 s. The start-up testbench now has a band timer
+  outside the converter, a capacitor that charges to 1 V in 25 us while VOUT is within 3 % of
+  3.3 V and empties at once outside, and the run stops once, when the timer reaches 1 V.
