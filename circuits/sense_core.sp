@@ -42,18 +42,22 @@ XM7 P1 O1 VDDC VDDC sg13_hv_pmos w=4u l=1u
 XM8 P2 O1 VDDC VDDC sg13_hv_pmos w=4u l=1u
 XM9 O1 PCB P1 VDDC sg13_hv_pmos w=8u l=1u
 XM10 VG PCB P2 VDDC sg13_hv_pmos w=8u l=1u
-* 0.54 pF for a 15 to 22 MHz loop crossover, 2 kOhm for a zero near 150 MHz
-XRZ VG VZ AGND rppd w=2u l=15u b=0
-XCC VZ AGND cap_cmim w=19u l=19u
+* 0.38 pF and a 5.2 kOhm zero near 80 MHz. A larger capacitor lets the
+* replica trail the ramp after a negative valley at ss_cold, while less
+* capacitance or a shorter resistor costs phase margin at 400 mA.
+XRZ VG VZ AGND rppd w=2u l=40u b=0
+XCC VZ AGND cap_cmim w=16u l=16u
 
 * regulated cascodes
 * The booster sees F through a PMOS follower, so F sits at the booster's VGS
-* less the follower's VSG, 0.31 to 0.47 V from -40 to 125 C. A plain booster
-* would hold F at an NMOS VGS, which leaves XM6 and the pair too little drop
-* at the low VG of the replica cascode. F1 less F2 times the sink conductance
-* is offset that moves with temperature, so the boosters are 4 um2.
-XMF1 AGND F1 S1 S1 sg13_hv_pmos w=20u l=0.5u
-XMF2 AGND F2 S2 S2 sg13_hv_pmos w=20u l=0.5u
+* less the follower's VSG. F rises with temperature while VG at a low replica
+* current falls, so the follower is 8 um wide, which keeps XM6 saturated hot
+* and F above 0.26 V cold for the sinks. A plain booster would hold F at an
+* NMOS VGS, which leaves XM6 and the pair too little drop at the low VG of the
+* replica cascode. F1 less F2 times the sink conductance is offset that moves
+* with temperature, so the boosters are 4 um2.
+XMF1 AGND F1 S1 S1 sg13_hv_pmos w=8u l=0.5u
+XMF2 AGND F2 S2 S2 sg13_hv_pmos w=8u l=0.5u
 XMFL1 S1 PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
 XMFL2 S2 PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
 XMR1 B1 S1 AGND AGND sg13_hv_nmos w=1u l=4u

@@ -142,6 +142,96 @@ Sense path
   to its clamp and the amplifier gain collapses until VG passes about 0.6 V. A smaller
   compensation capacitor (0.43 pF) takes off only 0.8 mA, and a capacitor on CB nothing. At
   ss_cold the case misses in every sample, as before. Not mended yet.
+- The ff_hot miss of the valley case came from F itself. The follower runs in weak inversion, so F
+  rises with temperature (0.31 V at ss_cold and 0.46 V at ff_hot at 50 mA with a 10 uA bias, and
+  about 0.53 V in the trim testbench at ff_hot), while VG at a low replica current falls with it.
+  The follower is 8 um wide now instead of 20 um, which lowers F to 0.26 V at ss_cold and 0.41 V at
+  ff_hot. Every ff_hot sample then recovers before turn-off (240 to 287 ns, sense_trim), and the
+  amplifier gain at ff_hot rises from 97.3 to 105.8 dB (``sense_loop``). A 4 um follower put F at
+  0.22 V at ss_cold, where the sinks leave saturation, and a narrower or longer booster raised F at
+  ff_hot more than at ss_cold, because the booster runs near strong inversion. F cannot fall with
+  temperature in this booster, so its size is a compromise.
+- The ss_cold miss has two parts. While the switch current is negative SD cannot follow LX below
+  ground, so the amplifier winds VG down to about 0.48 V, some 0.2 V under the level where the
+  replica cascode conducts, and the replica stays off until about 55 mA. After that the loop trails
+  the ramp by 1.1 to 1.4 mV at SD near 93 mA (about 6 %). A valley of -2 mA instead of -50 mA gave
+  the same 6.2 mA of lag at 93 mA, so the lag and not the wind-down decides the case (one-die rerun
+  of the valley case, ss_cold sample 1 with its trim codes). The lag is the amplifier's gm over the
+  capacitance at VG, so we took compensation capacitance off and lengthened the zero resistor to win
+  the margin back, 0.38 pF and 5.2 kOhm instead of 0.54 pF and 2 kOhm. Five of eight ss_cold samples
+  then recover (237 to 284 ns, sense_trim). At the end of the on-time (98 mA) the replica reads 4.2
+  to 5.6 mA low, so the other three miss the 5 mA band by 0.02 to 0.56 mA, and three of the five
+  that pass are within 0.2 mA of it. Not mended yet.
+- Compensation tried for the ss_cold lag, with the phase margin at ff_hot and 400 mA
+  (``sense_loop``) and the ss_cold samples that recover (one-die reruns of the valley case with the
+  trim codes of each sample, which the compensation does not move). All rows but the first have the
+  8 um follower.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Capacitor
+       - Zero resistor
+       - Margin at ff_hot
+       - ss_cold recovered
+     * - 0.54 pF
+       - 2.0 kOhm
+       - 71.7 degrees
+       - 0 of 8
+     * - 0.43 pF
+       - 4.0 kOhm
+       - 69.6 degrees
+       - 2 of 8
+     * - 0.38 pF
+       - 2.5 kOhm
+       - 62.8 degrees
+       - 6 of 8
+     * - 0.38 pF
+       - 4.0 kOhm
+       - 65.5 degrees
+       - 5 of 8
+     * - 0.38 pF
+       - 5.2 kOhm
+       - 67.3 degrees
+       - 5 of 8 (kept)
+     * - 0.38 pF
+       - 8.1 kOhm
+       - 70.6 degrees
+       - 4 of 8
+     * - 0.34 pF
+       - 6.5 kOhm
+       - 64.1 degrees
+       - not run
+     * - 0.34 pF
+       - 8.1 kOhm
+       - 65.5 degrees
+       - 7 of 8
+     * - 0.34 pF
+       - 10.4 kOhm
+       - 66.4 degrees
+       - 7 of 8
+     * - 0.34 pF
+       - 13 kOhm
+       - 65.4 degrees
+       - 6 of 8
+     * - 0.29 pF
+       - 10.4 kOhm
+       - 61.0 degrees
+       - not run
+     * - 0.25 pF
+       - 13 kOhm
+       - 55.4 degrees
+       - not run
+
+  The margin at ff_hot does not bound the other corners. With 0.34 pF and 10.4 kOhm it fell to
+  50.2 degrees at ss_cold and 63.2 at tt (``sense_loop``, 400 mA), against 70.8 and 70.3 degrees
+  with the kept 0.38 pF and 5.2 kOhm, so the rows with 0.34 pF were not taken.
+
+  A 25 % larger tail current raises the gm but leaves the sinks' current alone, so the folding
+  cascodes carry less and their pole moves in, and the margin at ff_hot fell to 45.8 degrees
+  with 0.38 pF and 4 kOhm. An NMOS gate capacitor beside a smaller MIM capacitor (0.25 pF MIM
+  and a 48 um2 gate) was meant to give less capacitance at the low VG of a low replica current,
+  but it gave 53.0 degrees at ff_hot and 51.2 at ss_cold. Neither was kept.
 
 Power stage, timing and selector
 --------------------------------
