@@ -199,6 +199,10 @@ Sense path
        - 70.6 degrees
        - 4 of 8
      * - 0.34 pF
+       - 5.2 kOhm
+       - 62.6 degrees
+       - 7 of 8
+     * - 0.34 pF
        - 6.5 kOhm
        - 64.1 degrees
        - not run
@@ -225,7 +229,9 @@ Sense path
 
   The margin at ff_hot does not bound the other corners. With 0.34 pF and 10.4 kOhm it fell to
   50.2 degrees at ss_cold and 63.2 at tt (``sense_loop``, 400 mA), against 70.8 and 70.3 degrees
-  with the kept 0.38 pF and 5.2 kOhm, so the rows with 0.34 pF were not taken.
+  with the kept 0.38 pF and 5.2 kOhm. With 0.34 pF and 5.2 kOhm it was 64.4 degrees at ss_cold.
+  The ss_cold margin falls as the resistor grows, so we did not take a 0.34 pF row, although the
+  rows with 8.1 and 13 kOhm were not run at ss_cold and tt.
 
   A 25 % larger tail current raises the gm but leaves the sinks' current alone, so the folding
   cascodes carry less and their pole moves in, and the margin at ff_hot fell to 45.8 degrees
