@@ -9,7 +9,7 @@ converter with TEST high: trim mode with EN low, then normal operation with EN h
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*iload/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.305}
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.225}
 .param vpre={vout0}
 .param enable=0
 

@@ -67,6 +67,8 @@ XMNCO VC NCL AGND AGND sg13_hv_nmos w=8u l=4u
 XMNAW CCN NCL AGND AGND sg13_hv_nmos w=1u l=4u
 
 * clamp reference
+* Both taps sit one ladder unit (50 mV) higher than the current they stand for, because
+* VSENSE reads 50 mV at zero current.
 XMSWH VCLREF VOUTH TAPHI AGND sg13_hv_nmos w=1u l=0.6u
 XMSWL VCLREF VOUTHB TAPLO AGND sg13_hv_nmos w=1u l=0.6u
 XRL1 LAD1 AGND AGND rhigh w=0.5u l=15.5u b=0
@@ -78,16 +80,16 @@ XRL6 LAD6 LAD5 AGND rhigh w=0.5u l=15.5u b=0
 XRL7 LAD7 LAD6 AGND rhigh w=0.5u l=15.5u b=0
 XRL8 LAD8 LAD7 AGND rhigh w=0.5u l=15.5u b=0
 XRL9 LAD9 LAD8 AGND rhigh w=0.5u l=15.5u b=0
-XRL10 TAPLO LAD9 AGND rhigh w=0.5u l=15.5u b=0
-XRL11 LAD11 TAPLO AGND rhigh w=0.5u l=15.5u b=0
-XRL12 LAD12 LAD11 AGND rhigh w=0.5u l=15.5u b=0
+XRL10 LAD10 LAD9 AGND rhigh w=0.5u l=15.5u b=0
+XRL11 TAPLO LAD10 AGND rhigh w=0.5u l=15.5u b=0
+XRL12 LAD12 TAPLO AGND rhigh w=0.5u l=15.5u b=0
 XRL13 LAD13 LAD12 AGND rhigh w=0.5u l=15.5u b=0
 XRL14 LAD14 LAD13 AGND rhigh w=0.5u l=15.5u b=0
 XRL15 LAD15 LAD14 AGND rhigh w=0.5u l=15.5u b=0
 XRL16 LAD16 LAD15 AGND rhigh w=0.5u l=15.5u b=0
-XRL17 TAPHI LAD16 AGND rhigh w=0.5u l=15.5u b=0
-XRL18 LAD18 TAPHI AGND rhigh w=0.5u l=15.5u b=0
-XRL19 LAD19 LAD18 AGND rhigh w=0.5u l=15.5u b=0
+XRL17 LAD17 LAD16 AGND rhigh w=0.5u l=15.5u b=0
+XRL18 TAPHI LAD17 AGND rhigh w=0.5u l=15.5u b=0
+XRL19 LAD19 TAPHI AGND rhigh w=0.5u l=15.5u b=0
 XRL20 LAD20 LAD19 AGND rhigh w=0.5u l=15.5u b=0
 XRL21 LAD21 LAD20 AGND rhigh w=0.5u l=15.5u b=0
 XRL22 LAD22 LAD21 AGND rhigh w=0.5u l=15.5u b=0
@@ -95,14 +97,14 @@ XRL23 LAD23 LAD22 AGND rhigh w=0.5u l=15.5u b=0
 XRL24 VREF LAD23 AGND rhigh w=0.5u l=15.5u b=0
 
 * clamp level that follows VDDC
-* VCLTRK = 0.53 VDDC - 0.41 V keeps the peak current inside what the sense
+* VCLTRK = 0.53 VDDC - 0.36 V keeps the peak current inside what the sense
 * path reads at low VDDC (0.37 A against 0.46 A at 1.6 V), and passes the
 * ladder's high tap above VDDC 2.4 V. It sits about 35 mV above the wanted VC,
 * which is the clamp pair's offset when the soft-start hold balances it.
 XRTA VDDC TRKDIV AGND rhigh w=0.5u l=895u b=0
 XRTB TRKDIV AGND AGND rhigh w=0.5u l=345u b=0
-XRTC VREF TRKREF AGND rhigh w=0.5u l=403u b=0
-XRTD TRKREF AGND AGND rhigh w=0.5u l=248u b=0
+XRTC VREF TRKREF AGND rhigh w=0.5u l=458u b=0
+XRTD TRKREF AGND AGND rhigh w=0.5u l=231u b=0
 XRTI TRKREF TRKSUM AGND rhigh w=0.5u l=248u b=0
 XRTF TRKSUM VCLTRK AGND rhigh w=0.5u l=363u b=0
 XMTT TRKT PB VDDC VDDC sg13_hv_pmos w=8u l=4u
@@ -116,11 +118,13 @@ XMTL VCLTRK PB VDDC VDDC sg13_hv_pmos w=16u l=4u
 XCTM VCLTRK TRKB cap_cmim w=18u l=18u
 
 * type II network
-* A third of the former capacitance at three times the resistance keeps the zero near 6.7 kHz
-* and lets the 2 uA output move VC three times faster after a load step.
-XRZ VC CCN AGND rhigh w=0.5u l=375u b=0
-XCC CCN AGND cap_cmim w=124.7u l=124.7u
-XCP VC AGND cap_cmim w=21.1u l=21.1u
+* Rz is rppd like the 1 kOhm sense resistor in the plant and the bias core that sets gm, so
+* the crossover follows gm alone instead of the rhigh spread.
+XRZ VC CCN AGND rppd w=0.5u l=1429u b=0
+XCC CCN AGND cap_cmim w=200u l=200u
+* XCP keeps the gain from VOUT to VC low at half the clock frequency. With 0.6 pF the inductor
+* peaks alternated at ss_cold, 1.6 V and 100 mA.
+XCP VC AGND cap_cmim w=31.6u l=31.6u
 
 * disable
 XMVCR VC ENB AGND AGND sg13_hv_nmos w=1u l=0.6u

@@ -9,6 +9,11 @@ XMB0 IBCMP IBCMP AGND AGND sg13_hv_nmos w=4u l=2u ng=2
 XMBP PB IBCMP AGND AGND sg13_hv_nmos w=2u l=2u
 XMPB PB PB VDDC VDDC sg13_hv_pmos w=8u l=1u
 
+* zero-current offset
+* 50 uA into the sense resistor lifts VSENSE to 50 mV at zero current, so the command
+* reaches a 50 mA peak with the ramp's NMOS sinks still in saturation.
+XMOFF VSENSE PB VDDC VDDC sg13_hv_pmos w=80u l=1u ng=8
+
 * input pair, 10 uA tail
 XMT T PB VDDC VDDC sg13_hv_pmos w=16u l=1u
 XMA A VCMD T VDDC sg13_hv_pmos w=20u l=0.5u

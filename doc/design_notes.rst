@@ -137,10 +137,14 @@ Power stage, timing and selector
 Control loop
 ------------
 
-- At 2.4 V and 10 mA at ff_hot VOUT climbs to 3.6 V, because VCMD cannot fall below about 0.1 V
-  (the ramp's NMOS sinks), so every cycle still commands about 0.1 A. A level shift between VC and
-  VCMD did not track over the corners and held the comparator latch in reset at ss_cold, so it
-  was taken out (recorded as the first vout_10ma attempt). Still open.
+- At 2.4 V and 10 mA at ff_hot VOUT climbed to 3.6 V, because VCMD could not fall below about
+  0.1 V (the ramp's NMOS sinks), so every cycle still commanded about 0.1 A. A level shift between
+  VC and VCMD did not track over the corners and held the comparator latch in reset at ss_cold
+  (the first vout_10ma attempt). We now lift zero current off ground on both comparator inputs
+  together. XMOFF in pwm_comp drives 50 uA from the comparator bias into the 1 kOhm sense resistor,
+  so VSENSE sits at 48 to 54 mV with no current (``blk_pwm_comp``), and both clamp taps and VCLTRK
+  in error_amp sit 50 mV higher. The command then reaches about a 50 mA peak with its sinks in
+  saturation, and the same steady run reads 0.17 % with VC settling near 0.16 V.
 
 - The bias current spread from 3.4 to 24 uA over corners with rhigh, which has a strong
   temperature coefficient. rppd with wide devices at L = 4 um in moderate inversion gives 7.6 to
@@ -169,6 +173,35 @@ Control loop
   rising at 3 mV/us under the clamp. The clamp tail is 1 uA with a 1:2 sink and the hold takes
   half the pair current. VC then sits 30 to 50 mV below its reference, so VCLTRK is set 35 mV
   high.
+- After the 10 to 100 mA step at tt and 1.6 V, VOUT fell for about 20 us and recovered slowly.
+  The crossover was 19 to 20 kHz there, and the rhigh zero resistor against a gm that the rppd
+  bias core sets spread it from 14 to 28 kHz over the corners. XRZ is rppd now. With the rppd sense
+  resistor in the plant, the crossover then follows gm alone (9.6 to 11.8 uS).
+- The first rppd network aimed at 31 kHz, assuming that VC moves the inductor current by 1 A/V,
+  and the load step at tt still fell 125 mV over 16 us. The steady run at tt, 1.6 V and 100 mA
+  shows only about 0.7 A/V, because the ramp grows with VC (0.33 V/us at VC 0.3 V, 0.41 V/us at
+  0.8 V in ``blk_ramp``), so that crossover was near 20 kHz. gm Rz is 8 now instead of 5.7, and
+  ``blk_error_amp`` computes the crossover with the 0.7 factor.
+- With gm Rz at 8 and 0.6 pF on VC, ipk_jitter at ss_cold, 1.6 V and 100 mA read 3.23 %, with
+  the inductor peaks alternating and the alternation dying out only slowly after the start of
+  the run. The larger gain passes more of VOUT's ripple at half the clock frequency to VC. With
+  XCP at 1.5 pF the same run reads 1.84 %, and the phase margin falls to 53 to 61 degrees.
+- The DC sweeps of ``blk_error_amp`` stopped converging at ss_cold after the network changed
+  (singular matrix in the clamp reference switch), and gm read -40 uS. ``.options rshunt=1e12``
+  in the testbench fixed it.
+- The steady runs start with the inductor at 0 A, and at 100 mA VOUT lost about 40 mV while the
+  current built up over the first cycles. VOUT is now preset higher by 1.5 us of the load current
+  on the output capacitor (32 mV at 100 mA).
+- Every converter run that starts from its preset sees VC jump by about 0.45 V within the first
+  5 ns, because VDDC rises from 0 V to VOUT and the gate of the 40 um ramp buffer input couples
+  to its tail node. A second rise follows after about 0.3 us, as the amplifier's bias settles.
+  The first on-time then runs to about 0.2 A, and at ff_hot, 2.4 V and 10 mA VOUT rises 20 mV
+  above its preset before the loop pulls it back with the slow zero (steady_drift).
+- With both clamp taps and VCLTRK 50 mV higher, the clamp at VDDC 1.6 V rose only 33 mV at
+  ss_cold (0.417 V), while VSENSE moved 54 mV, because the clamp pair's tail runs short of
+  headroom there. Together with the ramp over the long on-times, the inductor then peaked at only
+  0.16 to 0.21 A while VOUT was under VIN, and the start-up at ss_cold took about 35 us from 1.15 V
+  to VIN + 0.15 V against 20 us in the budget. This is still open.
 - At VDDC 1.6 V and ss_cold the amplifier's level shifters run out of headroom and cannot push VC
   to the clamp, so the hold never acts and the soft-start still runs 230 to 340 mV ahead of FB.
   Elsewhere it runs 50 to 160 mV ahead, because the hold acts only after the compensation
@@ -276,3 +309,7 @@ Converter testbenches
   converter run finished at every corner (start-up at tt in 74.9 us, load step at tt to its end)
   and all 24 trim samples finished. The capacitor is discharged by the low-side switch at each
   turn-on, and the efficiency at tt, 2.0 V and 50 mA stayed at 91.1 % in the same run.
+- The start-up run that goes on in 5 us chunks stopped with 'timestep too small' (a step of
+  6e-22 s) right at a chunk boundary, at 55.0 us at tt (twice, with two networks) and at
+  80.0 us at ss_cold, and the next ``resume`` then started the run over from 0 us. The same
+  deck without chunks ran at tt past that point. This is still open.

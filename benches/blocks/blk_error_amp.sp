@@ -1,5 +1,5 @@
-* error amplifier: soft-start, clamps against VDDC, soft-start hold, fast sink, gm and DC gain
-* Copy 1 runs the start-up sequence, copy 2 has VC held for gm and gain, and
+* error amplifier: soft-start, clamps against VDDC, soft-start hold, fast sink, gm, DC gain, network and crossover
+* Copy 1 runs the start-up sequence, copy 2 has VC held for gm, gain and the network's admittance, and
 * copy 3 has VC held under the clamps for the free soft-start slope.
 * Supply figures include the 10 uA of IBEA, which the bench source draws from VDDC.
 
@@ -23,10 +23,13 @@ VDD2 VDDC2 0 3.3
 VEN2 EN2 0 3.3
 VFB2 FBS2 0 1.2
 RFB2 FBS2 FB2 150k
-VVC2 VCS2 0 0.4
+VVC2 VCS2 0 dc 0.4 ac 1
 VM2 VCS2 VC2 0
 IB2 VDDC2 IB2 10u
 XEA2 FB2 VREF VC2 EN2 EN2 IB2 VDDC2 0 error_amp
+* The DC sweeps of this copy failed to converge at ss_cold (a singular matrix in the clamp
+* reference switch) until every node had a path to ground.
+.options rshunt=1e12
 
 * copy 3: VC held at 0.2 V, so no clamp acts on the soft-start
 VDD3 VDDC3 0 {vdd}
@@ -39,8 +42,12 @@ RVC3 VCS3 VC3 10k
 IB3 VDDC3 IB3 10u
 XEA3 FB3 VREF VC3 EN3 0 IB3 VDDC3 0 error_amp
 
+* sense resistor, the geometry of the one in pwm_comp
+ISNS 0 RSNS 1m
+XRSNS RSNS 0 0 rppd w=2u l=7.45u b=0
+
 .control
-save v(VC1) v(FB1) v(xea1.ss) v(xea1.ccn) v(xea1.zb) v(xea1.vcltrk) v(xea3.ss) i(VM2) i(VDD1) i(VDD2) v(VC2)
+save v(RSNS) v(VC1) v(FB1) v(xea1.ss) v(xea1.ccn) v(xea1.zb) v(xea1.vcltrk) v(xea3.ss) i(VM2) i(VDD1) i(VDD2) v(VC2)
 tran 20n 145u
 meas tran ss_a find v(xea3.ss) at=20u
 meas tran ss_b find v(xea3.ss) at=40u
@@ -121,5 +128,69 @@ let dc_gain_db = 20*log10(gm_val/gout)
 let dc_gain_low_db = 20*log10(gm_val/gout_low)
 echo "dc_gain_db = $&dc_gain_db"
 echo "dc_gain_low_db = $&dc_gain_low_db"
+
+op
+let rsense = v(RSNS)/1m
+set rsense = $&rsense
+
+* network from the admittance at VC
+ac dec 20 50 20meg
+let rsns = $rsense
+let yre = real(i(VM2))
+let yim = imag(i(VM2))
+meas ac ylow find yim at=100
+meas ac yhigh find yre at=200k
+meas ac ycp find yim at=10meg
+let cp = ycp/(2*pi*10meg)
+let cc = ylow/(2*pi*100) - cp
+let rz = 1/(yhigh - dc2.gout)
+let fz = 1/(2*pi*rz*cc)
+let fp = 1/(2*pi*rz*cp)
+let gm_rz = dc2.gm_val*rz
+let rz_kohm = rz/1k
+let cc_pf = cc*1e12
+let cp_pf = cp*1e12
+let fz_khz = fz/1k
+echo "gm_rz = $&gm_rz"
+echo "rz_kohm = $&rz_kohm"
+echo "cc_pf = $&cc_pf"
+echo "cp_pf = $&cp_pf"
+echo "fz_khz = $&fz_khz"
+
+* voltage loop at 1.6 V and 100 mA
+* The control-to-output gain is 0.7 (1-D) R / (2 Rsense/1000) with R = 33 Ohm, 5.0 V/V, falling from
+* the load pole at 1/(pi R Cout) = 2.1 kHz, so about 0.35 V/V at 30 kHz. The replica is 1/1000 of
+* the switch current. VC moves the mean inductor current by only 0.7 A/V instead of 1 A/V, because
+* the ramp grows with VC (steady run at tt, 1.6 V, 100 mA). The right-half-plane zero sits near 135 kHz. The sampling pole pair at
+* 500 kHz takes the steepest slope that blk_ramp gives (0.43 V/us), which costs the most phase.
+let divider = 4/11
+let dprime = 1.6*0.9/3.3
+let rload = 3.3/0.1
+let cout = 4.7u
+let fload = 1/(pi*rload*cout)
+let frhp = 135k
+let slope_down = 1.6/4.7u*1000/rsns
+let mc = 1 + 0.43e6/slope_down
+let qs = 1/(pi*(mc*dprime - 0.5))
+let freq = 2k
+let tmag = 10
+while tmag > 1 and freq < 300k
+  let freq = freq*1.002
+  let w = 2*pi*freq
+  let b = -1/(w*cc)
+  let gr = rz/(rz^2 + b^2)
+  let gx = -b/(rz^2 + b^2) + w*cp
+  let zmag = 1/sqrt(gr^2 + gx^2)
+  let plant = 0.7*dprime*1000/rsns*rload/2*sqrt(1 + (freq/frhp)^2)/sqrt(1 + (freq/fload)^2)
+  let tmag = dc2.gm_val*zmag*divider*plant
+end
+let fc_khz = freq/1k
+let fn = freq/500k
+let phase = -atan(gx/gr) - atan(freq/fload) - atan(freq/frhp) - atan(fn/qs/(1 - fn^2))
+let pm_deg = 180 + phase*180/pi
+let rsns_ohm = rsns
+echo "rsns_ohm = $&rsns_ohm"
+echo "fc_khz = $&fc_khz"
+echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -47,8 +47,14 @@ RSN2 VSS2 VSENSE2 50
 XC2 VSENSE2 VCMD2 SETP2 BLANK2 Q2 IB2 VDDC2 0 pwm_comp
 CQ2 Q2 0 20f
 
+* copy with VSENSE open, for the zero-current level
+VDD3 VDDC3 0 {vdd}
+IB3 VDDC3 IB3 10u
+XC3 VSENSE3 VCMD2 SETP2 BLANK2 Q3 IB3 VDDC3 0 pwm_comp
+CQ3 Q3 0 20f
+
 .control
-save v(VDDC1) v(Q0) v(Q1) v(Q2) v(VSENSE0) v(VSENSE1) v(VSENSE2) v(VCMD0) v(VCMD1) v(VCMD2) i(VDD2) i(VDD0)
+save v(VSENSE3) v(VDDC1) v(Q0) v(Q1) v(Q2) v(VSENSE0) v(VSENSE1) v(VSENSE2) v(VCMD0) v(VCMD1) v(VCMD2) i(VDD2) i(VDD0)
 tran 0.2n 4u
 meas tran q0hi_lo find v(Q0) at=0.29u
 meas tran d20_lo trig v(VSENSE0) val=0.5 rise=1 targ v(Q0) val=0.75 fall=1 from=0.3u
@@ -72,6 +78,7 @@ meas tran qprio_hi max v(Q2) from=3.0u to=3.2u
 meas tran vs20 find v(VSENSE2) at=0.45u
 meas tran vs100 find v(VSENSE2) at=1.45u
 meas tran isup avg i(VDD2) from=3.3u to=3.5u
+meas tran vzero avg v(VSENSE3) from=3.3u to=3.5u
 let delay20_ns_lo = d20_lo*1e9
 let delay100_ns_lo = d100_lo*1e9
 let latch_ok_lo = (q0hi_lo gt 0.9*1.5) and (qblank_lo gt 0.9*1.5) and (qafter_lo lt 0.1*1.5) and (qprio_lo lt 0.1*1.5)
@@ -82,6 +89,7 @@ let delay20_ns_hi = d20_hi*1e9
 let delay100_ns_hi = d100_hi*1e9
 let latch_ok_hi = (q0hi_hi gt 0.9*3.3) and (qblank_hi gt 0.9*3.3) and (qafter_hi lt 0.1*3.3) and (qprio_hi lt 0.1*3.3)
 let supply_ua = -isup*1e6
+let vsense_zero_mv = vzero*1e3
 let od20_mv = (vs20 - 0.5)*1e3
 let od100_mv = (vs100 - 0.5)*1e3
 echo "delay20_ns_lo = $&delay20_ns_lo"
@@ -94,6 +102,7 @@ echo "delay20_ns_hi = $&delay20_ns_hi"
 echo "delay100_ns_hi = $&delay100_ns_hi"
 echo "latch_ok_hi = $&latch_ok_hi"
 echo "supply_ua = $&supply_ua"
+echo "vsense_zero_mv = $&vsense_zero_mv"
 echo "od20_mv = $&od20_mv"
 echo "od100_mv = $&od100_mv"
 .endc
