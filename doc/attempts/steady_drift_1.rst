@@ -24,9 +24,12 @@ Results (``signoff sim signoff/boost.toml steady --corner C --at vdd=V --at iloa
 +---------+-------+--------+--------+----------+
 | ff_hot  | 2.4 V | 100 mA | 1.5 pF | 5.46 mV  |
 +---------+-------+--------+--------+----------+
+| tt      | 2.0 V | 50 mA  | 1.5 pF | 0.74 mV  |
++---------+-------+--------+--------+----------+
 
 The misses come from the start of the run. At 10 mA VC jumps as VDDC rises in the first
 nanoseconds and the first on-time overshoots (design notes). At ss_cold and 100 mA the fitted VC
 sits about 25 mV above where the run settles, and VOUT then crosses 3.3 V and keeps rising
-through the last 10 us on the zero's 44 us time constant. The 100 mA run at ff_hot was not
-looked into further.
+through the last 10 us on the zero's 44 us time constant. At ff_hot, 2.4 V and 100 mA the fitted VC
+is about 50 mV high (0.47 V against 0.42 V) and VOUT overshoots to 3.325 V before it falls to
+3.278 V and recovers.
