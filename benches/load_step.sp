@@ -4,11 +4,11 @@ boost converter load steps from steady state
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
-* 10 to 100 mA at 4 us, down to 80 mA at 24 us, then 80 to 100 mA at 34 us, each rising step
-* with the 20 cycles that the ring ratio reads after it. The small step stays under the fast-sink
-* threshold.
+* 10 to 100 mA at 4 us, down to 80 mA at 25 us, then 80 to 100 mA at 35 us, each rising step
+* with the 20 whole cycles that the ring ratio reads after it. The small step stays under the
+* fast-sink threshold.
 .param ilo=0.01 imid=0.08 ihi=0.1
-.param tlarge=4u tdown=24u tsmall=34u tstop=54u
+.param tlarge=4u tdown=25u tsmall=35u tstop=55.5u
 .param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*ilo/(vdd*eff0)}
