@@ -1,9 +1,11 @@
-converter with TEST high: trim mode with EN low, then normal operation with EN high
+converter with TEST high: trim mode with EN low, normal operation with EN high, then trim mode with VOUT free
 
 * Settings for the converter runs, as in the steady-state testbench.
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
-* Both cases start from the steady state at 100 mA, VOUT at 3.3 V as the tester holds it in trim.
+* The first two cases start from the steady state at 100 mA, VOUT at 3.3 V as the tester holds it
+* in trim. The third is trim mode at 10 mA with nothing holding VOUT, which only the overvoltage
+* comparator stops.
 .param iload=0.1
 .param vout0=3.3 eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
@@ -12,6 +14,7 @@ converter with TEST high: trim mode with EN low, then normal operation with EN h
 .param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.305}
 .param vpre={vout0}
 .param enable=0
+.param rtest=1m
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
@@ -21,8 +24,10 @@ Iload nload 0 {iload}
 Ven en_src 0 {enable*dvdd}
 Ren en_src en 1k
 
-* TEST driven hard against the converter parts' pull-down, ATEST held as on the tester
-Vtest test 0 {dvdd}
+* TEST driven hard in the first two cases and through 1 kOhm in the third, ATEST held as on
+* the tester. With 1 kOhm the EN-high case stops at 2.2 us at tt ('timestep too small').
+Vtest test_src 0 {dvdd}
+Rtest test_src test {rtest}
 Vatest atest 0 0.3
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 
@@ -104,5 +109,51 @@ foreach en 0 1
   echo "$f_sense[$&index] = $&sense_max"
   echo "$f_vout[$&index] = $&vout_end"
 end
+
+* trim mode at 10 mA with VOUT free
+* VOUT climbs about 15 mV/us at tt, so the run goes on in 2 us steps until OV has held the
+* switch off for 5 us, and ends at 70 us if OV never rises.
+alterparam enable=0
+alterparam iload=0.01
+alterparam rtest=1k
+reset
+save v(vout) v(xdut.xcore.ov) v(xdut.xcore.gn) v(xdut.vddc)
+stop when time > 12u
+tran 0.05n 70u 0 0.5n uic
+let tend = 12u
+while tend < 70u
+  let ttrip = 0
+  meas tran ttrip when v(xdut.xcore.ov)=1.7 rise=1
+  if (ttrip > 0) & (tend > ttrip + 5u)
+    break
+  end
+  let tend = tend + 2u
+  delete all
+  stop when time > $&tend
+  resume
+end
+let t = time
+let tlast = t[length(t) - 1]
+
+meas tran vout_pk max v(vout) from=0.1u to=$&tlast
+echo "vout_peak_v = $&vout_pk"
+let a = ttrip * 1e6
+echo "free_ov_trip_us = $&a"
+if ttrip > 0
+  meas tran vout_trip find v(vout) at=$&ttrip
+  let tafter = ttrip + 0.2u
+  meas tran gn_after max v(xdut.xcore.gn) from=$&tafter to=$&tlast
+  echo "free_vout_trip_v = $&vout_trip"
+  echo "free_gn_after_trip_max_v = $&gn_after"
+  let a = (tlast - ttrip) * 1e6
+  echo "free_ov_held_us = $&a"
+end
+
+set wr_singlescale
+set wr_vecnames
+let vo = v(vout)
+let ovp = v(xdut.xcore.ov)
+let gn = v(xdut.xcore.gn)
+wrdata test_mode_free.dat vo ovp gn
 .endc
 .end

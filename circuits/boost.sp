@@ -19,12 +19,12 @@ Xbias BIASEN VDDC AGND IBSNS IBCMP IBEA IBRAMP bias
 
 * voltage loop
 Xdiv VDIV FB AGND fb_divider
-Xea FB VREF VC ENH VOUTH IBEA VDDC AGND error_amp
+Xea FB VREF VC ENH VOUTH IBEA OV VDDC AGND error_amp
 Xramp VC VCMD LSON IBRAMP VDDC AGND ramp
 
 * current loop
 Xcomp VSENSE VCMD SETP BLANK Q IBCMP VDDC AGND pwm_comp
-Xtiming CLKH ENH TESTH Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC AGND pwm_timing
+Xtiming CLKH ENH TESTH Q OV VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC AGND pwm_timing
 Xsense LX GN PGND AGND VDDC LSON TMODE TOS0 TOS1 TOS2 TOS3 TOS4 TOS5
 + TGN0 TGN1 TGN2 TGN3 TGN4 IBSNS ISNS ATEST sense_core
 
@@ -39,6 +39,7 @@ XCW_vc VC AGND cparasitic c=50f
 XCW_vcmd VCMD AGND cparasitic c=50f
 XCW_vsense VSENSE AGND cparasitic c=100f
 XCW_lson LSON AGND cparasitic c=50f
+XCW_ov OV AGND cparasitic c=50f
 .ends boost_core
 
 .subckt boost VIN LX VOUT PGND AGND DVDD EN CLK VREF

@@ -1,5 +1,5 @@
 * error_amp: transconductance amplifier with soft-start and clamps
-.subckt error_amp FB VREF VC EN VOUTH IBEA VDDC AGND
+.subckt error_amp FB VREF VC EN VOUTH IBEA OV VDDC AGND
 
 * logic inverters
 XMENP ENB EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u
@@ -124,6 +124,40 @@ XCP VC AGND cap_cmim w=21.1u l=21.1u
 
 * disable
 XMVCR VC ENB AGND AGND sg13_hv_nmos w=1u l=0.6u
+
+* overvoltage comparator
+* It takes only IBEA, so it works whenever the bias is up, in trim mode too.
+XMOVB OVPB IBEA AGND AGND sg13_hv_nmos w=1u l=4u
+XMOVD OVPB OVPB VDDC VDDC sg13_hv_pmos w=4u l=4u
+
+* followers, 1 uA each
+* OV trips once FB exceeds VREF by the drop across XROV1 to XROV3, scaled up by the FB
+* follower's body effect. The drop is half rppd and half rhigh, because IBEA across rhigh
+* alone tripped at 4.2 % at ff_hot and 5.5 % at ss_cold, and rppd drifts the other way.
+* XMOVH shorts XROV3 while OV is high, which sets the release about 1 % lower.
+XMOVF VDDC FB OVFS AGND sg13_hv_nmos w=8u l=2u
+XROV1 OVFS OVFP AGND rppd w=1u l=88u b=0
+XROV2 OVFP OVFM AGND rhigh w=1u l=8u b=0
+XROV3 OVFM OVFT AGND rhigh w=1u l=7u b=0
+XMOVH OVFM OV OVFT AGND sg13_hv_nmos w=2u l=0.6u
+XMOVFI OVFT IBEA AGND AGND sg13_hv_nmos w=2u l=4u
+XMOVR VDDC VREF OVRS AGND sg13_hv_nmos w=8u l=2u
+XMOVRI OVRS IBEA AGND AGND sg13_hv_nmos w=2u l=4u
+
+* comparator
+* The PMOS pair sees inputs near 0.4 V and has its wells at the tail, so it keeps its
+* headroom down to VDDC 1.6 V.
+XMOVT OVTL OVPB VDDC VDDC sg13_hv_pmos w=8u l=4u
+XMOVA OVDA OVFT OVTL OVTL sg13_hv_pmos w=8u l=2u
+XMOVC OVX OVRS OVTL OVTL sg13_hv_pmos w=8u l=2u
+XMOVNA OVDA OVDA AGND AGND sg13_hv_nmos w=2u l=4u
+XMOVNC OVX OVDA AGND AGND sg13_hv_nmos w=2u l=4u
+
+* gain stage and output
+XMOVS OVY OVX AGND AGND sg13_hv_nmos w=2u l=4u
+XMOVL OVY OVPB VDDC VDDC sg13_hv_pmos w=4u l=4u
+XMOVOP OV OVY VDDC VDDC sg13_hv_pmos w=2u l=0.5u
+XMOVON OV OVY AGND AGND sg13_hv_nmos w=1u l=0.6u
 
 XCW VC AGND cparasitic c=100f
 .ends error_amp

@@ -1,6 +1,10 @@
 * DVDD to VDDC logic level shifters with DVDD-good detector
 
 .subckt level_shift_cell IN OUT RST DVDD VDDC AGND
+
+* pin pull-down, 1.2 MOhm, about 1 uA at DVDD
+XRPD IN AGND AGND rhigh w=0.5u l=441u b=0
+
 XPI INB IN DVDD DVDD sg13_hv_pmos w=2u l=0.5u
 XNI INB IN AGND AGND sg13_hv_nmos w=1u l=0.6u
 
@@ -12,6 +16,10 @@ XN2 B INB AGND AGND sg13_hv_nmos w=6u l=0.6u
 XP1 A B VDDC VDDC sg13_hv_pmos w=0.5u l=2u
 XP2 B A VDDC VDDC sg13_hv_pmos w=0.5u l=2u
 XNR B RST AGND AGND sg13_hv_nmos w=1u l=0.6u
+* B is held low as VDDC comes up, so with DVDD absent the latch always sets with OUT low.
+* Without it the heavier gate load on A lets B win, and OUT glitches high before the
+* DVDD-good detector can raise RST. On B it never slows an input that is already high.
+XCB B AGND cap_cmim w=6u l=6u
 
 * output, held low while RST is high
 XPA MID A VDDC VDDC sg13_hv_pmos w=4u l=0.5u
@@ -24,6 +32,10 @@ XNB OUT RST AGND AGND sg13_hv_nmos w=1u l=0.6u
 * The trim codes never change in operation, so a ratioed stage against a
 * sub-microamp load is enough, at a third of the devices of the latch cell.
 .subckt level_shift_static IN OUT DVDD VDDC AGND
+
+* pin pull-down
+XRPD IN AGND AGND rhigh w=0.5u l=441u b=0
+
 XN1 A IN AGND AGND sg13_hv_nmos w=2u l=0.6u
 * about 0.5 uA at VDDC 3.4 V
 XP1 A AGND VDDC VDDC sg13_hv_pmos w=0.5u l=40u

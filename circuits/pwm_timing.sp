@@ -62,7 +62,7 @@ XNA Y A AGND AGND sg13_hv_nmos w=1u l=0.6u
 XNB Y B AGND AGND sg13_hv_nmos w=1u l=0.6u
 .ends pwm_timing_nor2
 
-.subckt pwm_timing CLK EN TEST Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC AGND
+.subckt pwm_timing CLK EN TEST Q OV VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDC AGND
 
 * set pulse, 50 ns from the clock edge
 XI1 CLK CLKB VDDC AGND pwm_timing_inv
@@ -120,7 +120,11 @@ XG4 EN ONREQ RUNB VDDC AGND pwm_timing_nand2
 XG15 CLKB SETP CLKON VDDC AGND pwm_timing_nor2
 XG16 TMODE CLKON TRIMB VDDC AGND pwm_timing_nand2
 XG17 RUNB TRIMB ON VDDC AGND pwm_timing_nand2
-XG5 PSWOK ON LSONB VDDC AGND pwm_timing_nand2
+
+* overvoltage stop
+* OV gates the last stage, after the mode decode, so it ends the on-time in trim mode as well.
+XI24 OV OVB VDDC AGND pwm_timing_inv
+XG5 PSWOK ON OVB LSONB VDDC AGND pwm_timing_nand3
 XI7 LSONB LSON VDDC AGND pwm_timing_buf
 
 * PMOS switch request

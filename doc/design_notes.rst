@@ -133,6 +133,20 @@ Power stage, timing and selector
   emptied the preset VC (0.57 V to 0.02 V in 20 ns at ss_cold). The 1.6 V, 100 mA steady run at
   ss_cold then read 6.7 % of peak jitter and 35 mV of drift. The capacitor was taken out, so the
   power-up glitch is open again.
+- The power-up glitch came from the shifter latch, and the detector's speed only exposed it.
+  With DVDD absent both latch NMOS are off, and as VDDC rises the heavier gate load on A lets B
+  rise first, so the latch sets with OUT high. The detector is no help there, because the channel
+  charge of XPG pulls DET about 0.6 V below ground on a fast VDDC rise, and it reports DVDD good
+  for tens of nanoseconds. A 54 fF MIM from B to AGND now sets every latch cell with OUT low as
+  VDDC comes up. In ``power_up`` at ss_cold and 2.4 V, GN stays at 0.07 V, against 1.29 V in
+  the same run without the capacitor. It does not slow an EN that is high from the start. A 0.4 us converter start at ss_cold,
+  1.6 V and 100 mA, with and without it, kept VC at 0.595 V at 0.2 us and the error amplifier's
+  ENB under 0.21 V.
+- ENH and TESTH still follow VDDC to 0.7 to 0.8 V for about 2 ns in ``power_up``, through the
+  PMOS drain junctions on OUT, before any NMOS can conduct. 96 fF from ENH and TESTH to AGND held
+  them at 0.20 and 0.12 V, but ENH then trailed VDDC at the converter start with EN high. In the
+  start run above, ENB pulsed to 2.08 V and VC fell to 0.486 V at 0.2 us, so those capacitors were
+  taken out.
 
 Control loop
 ------------
@@ -173,6 +187,14 @@ Control loop
   to the clamp, so the hold never acts and the soft-start still runs 230 to 340 mV ahead of FB.
   Elsewhere it runs 50 to 160 mV ahead, because the hold acts only after the compensation
   capacitor has charged through RZ (about 24 us). This is still open.
+
+- The overvoltage comparator's first block run read 25 mV of hysteresis at FB, where the
+  switched resistor drops only 10 mV. The testbench took FB at the instant OV switched, and the
+  switching kicks FB through the follower's gate and the divider's 76 kOhm. It now reads FB
+  0.5 us earlier, which gives 13 mV at tt (``blk_ovp``).
+- With an rhigh drop alone the overvoltage trip moved from 4.2 % above VREF at ff_hot to 5.5 % at
+  ss_cold (``blk_ovp``), because rhigh falls when hot while IBEA rises. Half rppd and half rhigh
+  gives 4.8 to 5.4 %.
 
 Converter testbenches
 ---------------------
@@ -276,3 +298,15 @@ Converter testbenches
   converter run finished at every corner (start-up at tt in 74.9 us, load step at tt to its end)
   and all 24 trim samples finished. The capacitor is discharged by the low-side switch at each
   turn-on, and the efficiency at tt, 2.0 V and 50 mA stayed at 91.1 % in the same run.
+- With the block settings the power-up testbench stopped at 99 ns at ss_cold ('timestep too
+  small' at EN). It uses the converter settings now.
+- In the power-up testbench the PMOS switch driver started at 0 V, so the switch turned on at
+  the first step, LX jumped towards VOUT and lifted GN to 0.51 V at tt through the switch's
+  Miller capacitance, before the low-side driver had a supply. The driver runs from the
+  charged VOUT, so it is preset there, as in the converter testbenches, and GN then stays at
+  0.08 V at tt. At ff_hot GN still reaches 0.46 V about 3 ns into the run, while VDDC passes
+  0.5 V. There every ls_driver node starts at 0 V and the output PMOS pulls GN up until its
+  own input has risen, with LSON low throughout.
+- In ``test_mode`` the EN-high case stopped at 2.2 us at tt ('timestep too small' at the ATEST
+  source, on a clock edge) once TEST was driven through 1 kOhm. With TEST driven hard, as
+  before, it runs, so only the trim-mode case with VOUT free has the 1 kOhm drive.

@@ -14,7 +14,7 @@ RVH VHS VOUTH 50
 VFB1 FBS1 0 PWL(0 0.5 100u 0.5 101u 1.19 141u 1.23)
 RFB1 FBS1 FB1 150k
 IB1 VDDC1 IB1 10u
-XEA1 FB1 VREF VC1 EN VOUTH IB1 VDDC1 0 error_amp
+XEA1 FB1 VREF VC1 EN VOUTH IB1 OV1 VDDC1 0 error_amp
 * comparator gate load on VC through the ramp buffer
 CL1 VC1 0 20f
 
@@ -26,7 +26,7 @@ RFB2 FBS2 FB2 150k
 VVC2 VCS2 0 0.4
 VM2 VCS2 VC2 0
 IB2 VDDC2 IB2 10u
-XEA2 FB2 VREF VC2 EN2 EN2 IB2 VDDC2 0 error_amp
+XEA2 FB2 VREF VC2 EN2 EN2 IB2 OV2 VDDC2 0 error_amp
 
 * copy 3: VC held at 0.2 V, so no clamp acts on the soft-start
 VDD3 VDDC3 0 {vdd}
@@ -37,7 +37,7 @@ RFB3 FBS3 FB3 150k
 VVC3 VCS3 0 0.2
 RVC3 VCS3 VC3 10k
 IB3 VDDC3 IB3 10u
-XEA3 FB3 VREF VC3 EN3 0 IB3 VDDC3 0 error_amp
+XEA3 FB3 VREF VC3 EN3 0 IB3 OV3 VDDC3 0 error_amp
 
 .control
 save v(VC1) v(FB1) v(xea1.ss) v(xea1.ccn) v(xea1.zb) v(xea1.vcltrk) v(xea3.ss) i(VM2) i(VDD1) i(VDD2) v(VC2)

@@ -4,6 +4,8 @@ Timing block: set pulse, dead times, blanking, maximum duty, trim mode
 * that sets inside SETP and resets 400 ns into the cycle for three cycles,
 * then stays high, so only the maximum duty ends the on-time. A third copy
 * checks the trim mode (TEST high, EN low) and then TEST high with EN high.
+* Two more copies take an OV pulse 230 ns into an on-time that lasts over
+* the next clock edge, one with EN high and one in trim mode.
 
 * supplies ramp from 0 so that the operating point is trivial
 VDDC VDDC 0 pwl(0 0 50n 3.3)
@@ -19,9 +21,10 @@ VQ QS 0 pwl(0 0 120n 0 122n 3.3 500n 3.3 502n 0 1120n 0 1122n 3.3 1500n 3.3 1502
 RQ QS Q 50
 REN EN VDDC 50
 RTEST TEST 0 50
+ROV OV 0 50
 RVH VOUTH VDDC 50
 
-XDUT CLK EN TEST Q VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDT 0 pwm_timing
+XDUT CLK EN TEST Q OV VOUTH GN GP SETP BLANK LSON PSON TMODE BIASEN VDDT 0 pwm_timing
 XLS LSON GN VDDC 0 ls_driver
 XHS PSON GP VOUT 0 hs_driver
 XPSW LX VSW GP psw
@@ -39,9 +42,10 @@ RCLKS CLKSS CLKL 50
 RQS QL VDDS 50
 RENS ENL VDDS 50
 RTESTS TESTL 0 50
+ROVS OVL 0 50
 RVHS VOUTHL 0 50
 RGPS GPL VDDS 50
-XDUTL CLKL ENL TESTL QL VOUTHL GNL GPL SETPL BLANKL LSONL PSONL TMODEL BIASENL VDDS 0 pwm_timing
+XDUTL CLKL ENL TESTL QL OVL VOUTHL GNL GPL SETPL BLANKL LSONL PSONL TMODEL BIASENL VDDS 0 pwm_timing
 XLSL LSONL GNL VDDS 0 ls_driver
 XLSWL 0 GNL 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
 CSETPL SETPL 0 30f
@@ -54,17 +58,45 @@ VENT ENTS 0 pwl(0 0 2.85u 0 2.852u 3.3)
 RENT ENTS ENT 50
 RTESTT TESTT VDDC 50
 RQT QT VDDC 50
+ROVT OVT 0 50
 RVHT VOUTHT VDDC 50
 RGPT GPT VDDC 50
-XDUTT CLK ENT TESTT QT VOUTHT GNT GPT SETPT BLANKT LSONT PSONT TMODET BIASENT VDDC 0 pwm_timing
+XDUTT CLK ENT TESTT QT OVT VOUTHT GNT GPT SETPT BLANKT LSONT PSONT TMODET BIASENT VDDC 0 pwm_timing
 XLST LSONT GNT VDDC 0 ls_driver
 XLSWT 0 GNT 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
 CSETPT SETPT 0 30f
 CBLANKT BLANKT 0 30f
 CPSONT PSONT 0 50f
 
+* fourth and fifth copies, overvoltage stop with EN high and in trim mode
+VOVP OVPS 0 pwl(0 0 4.4u 0 4.402u 3.3 5.6u 3.3 5.602u 0)
+RQO QO VDDC 50
+RENO ENO VDDC 50
+RTESTO TESTO 0 50
+ROVO OVPS OVO 50
+RVHO VOUTHO VDDC 50
+RGPO GPO VDDC 50
+XDUTO CLK ENO TESTO QO OVO VOUTHO GNO GPO SETPO BLANKO LSONO PSONO TMODEO BIASENO VDDC 0 pwm_timing
+XLSO LSONO GNO VDDC 0 ls_driver
+XLSWO 0 GNO 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
+CSETPO SETPO 0 30f
+CBLANKO BLANKO 0 30f
+CPSONO PSONO 0 50f
+RQR QR VDDC 50
+RENR ENR 0 50
+RTESTR TESTR VDDC 50
+ROVR OVPS OVR 50
+RVHR VOUTHR VDDC 50
+RGPR GPR VDDC 50
+XDUTR CLK ENR TESTR QR OVR VOUTHR GNR GPR SETPR BLANKR LSONR PSONR TMODER BIASENR VDDC 0 pwm_timing
+XLSR LSONR GNR VDDC 0 ls_driver
+XLSWR 0 GNR 0 0 sg13_hv_nmos w=12000u l=0.6u ng=600
+CSETPR SETPR 0 30f
+CBLANKR BLANKR 0 30f
+CPSONR PSONR 0 50f
+
 .save v(CLK) v(SETP) v(BLANK) v(GN) v(GP) v(LX) v(LSON) v(PSON) i(VTIM) v(CLKL) v(GNL) v(PSONL)
-+ v(GNT) v(PSONT) v(TMODET) v(BIASENT)
++ v(GNT) v(PSONT) v(TMODET) v(BIASENT) v(OVO) v(GNO) v(GNR)
 .control
 tran 0.1n 6.2u
 meas tran w_setp trig v(SETP) val=1.65 rise=2 targ v(SETP) val=1.65 fall=2
@@ -119,5 +151,22 @@ echo "test_biasen_min_v = $&v_test_bias"
 echo "run_tmode_max_v = $&v_run_mode"
 let a = t_test_en / 1e-6
 echo "test_en_duty_max = $&a"
+
+meas tran t_ov_off trig v(OVO) val=1.65 rise=1 targ v(GNO) val=1.65 fall=1 td=4.3u
+meas tran t_ov_off_trim trig v(OVO) val=1.65 rise=1 targ v(GNR) val=1.65 fall=1 td=4.3u
+meas tran v_ov_before min v(GNO) from=4.3u to=4.39u
+meas tran v_ov_before_trim min v(GNR) from=4.3u to=4.39u
+meas tran v_ov_gn max v(GNO) from=4.5u to=5.6u
+meas tran v_ov_gn_trim max v(GNR) from=4.5u to=5.6u
+meas tran v_ov_release min v(GNO) from=5.7u to=5.85u
+let a = t_ov_off * 1e9
+echo "ov_gn_off_ns = $&a"
+let a = t_ov_off_trim * 1e9
+echo "ov_gn_off_trim_ns = $&a"
+echo "ov_gn_before_min_v = $&v_ov_before"
+echo "ov_gn_before_trim_min_v = $&v_ov_before_trim"
+echo "ov_gn_max_v = $&v_ov_gn"
+echo "ov_gn_max_trim_v = $&v_ov_gn_trim"
+echo "ov_release_gn_min_v = $&v_ov_release"
 .endc
 .end

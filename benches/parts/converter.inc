@@ -32,5 +32,4 @@ Rtg3 tg3 0 1k
 Rtg2 tg2 0 1k
 Rtg1 tg1 0 1k
 Rtg0 tg0 0 1k
-Rtest test 0 1k
 Ratest atest 0 1meg
