@@ -25,9 +25,11 @@ Ven en_src 0 {enable*dvdd}
 Ren en_src en 1k
 
 * TEST driven hard in the first two cases and through 1 kOhm in the third, ATEST held as on
-* the tester. With 1 kOhm the EN-high case stops at 2.2 us at tt ('timestep too small').
+* the tester. Through 1 kOhm the pin needs its pad capacitance, because without it the runs
+* stop at clock edges ('timestep too small').
 Vtest test_src 0 {dvdd}
 Rtest test_src test {rtest}
+Ctest test 0 1p
 Vatest atest 0 0.3
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 

@@ -307,6 +307,8 @@ Converter testbenches
   0.08 V at tt. At ff_hot GN still reaches 0.46 V about 3 ns into the run, while VDDC passes
   0.5 V. There every ls_driver node starts at 0 V and the output PMOS pulls GN up until its
   own input has risen, with LSON low throughout.
-- In ``test_mode`` the EN-high case stopped at 2.2 us at tt ('timestep too small' at the ATEST
-  source, on a clock edge) once TEST was driven through 1 kOhm. With TEST driven hard, as
-  before, it runs, so only the trim-mode case with VOUT free has the 1 kOhm drive.
+- In ``test_mode`` the EN-high case stopped at 2.2 us at tt, and the trim-mode case with VOUT
+  free at 7.2 us at ff_hot, both on a clock edge with 'timestep too small' at the ATEST source,
+  once TEST was driven through 1 kOhm. With TEST driven hard, as before, the EN-high case runs.
+  The free case keeps the 1 kOhm drive with 1 pF of pad capacitance on TEST, and then ran
+  through 9 us at ff_hot.

@@ -1,7 +1,7 @@
 Level shifters: delay, duty, static current and power-up state
 * Bank A runs at VDDC 1.5 V, bank B at 3.4 V, both from the corner's DVDD.
 * Bank C sees VDDC ramp to 3.4 V with DVDD at 0 and its inputs held only by
-* 1 MOhm, then DVDD ramps slowly with EN tied to it through the 1 MOhm.
+* the pull-downs inside, then DVDD ramps slowly with EN tied to it through 1 kOhm.
 
 VDA DVDD 0 {dvdd}
 VCA VDDCA 0 1.5
@@ -20,9 +20,7 @@ XB DVDD VDDCB 0 ENB CLKB 0 0 0 0 0 0 0 0 0 0 0 0 ENHB CLKHB TESTHB TB0 TB1 TB2 T
 * power-up bank, then DVDD ramps slowly
 VCC VDDCC 0 pwl(0 0 1u 3.4)
 VDC DVDDC 0 pwl(0 0 1.5u 0 4.5u 1.2)
-RENC ENC DVDDC 1meg
-RTSC TESTC 0 1meg
-RCKC CLKC 0 1meg
+RENC ENC DVDDC 1k
 XC DVDDC VDDCC 0 ENC CLKC TESTC 0 0 0 0 0 0 0 0 0 0 0 ENHC CLKHC TESTHC TC0 TC1 TC2 TC3 TC4 TC5 GC0 GC1 GC2 GC3 GC4 level_shift
 
 * next-stage loads
@@ -31,7 +29,7 @@ CLB CLKHB 0 50f
 CEA ENHA 0 50f
 CEB ENHB 0 50f
 
-.save v(CLKA) v(CLKHA) v(CLKHB) v(ENHA) v(ENHB) v(ENHC) v(CLKHC) v(TESTHC) v(DVDDC) v(XC.RST) i(VCA) i(VCB)
+.save i(VDA) v(CLKA) v(CLKHA) v(CLKHB) v(ENHA) v(ENHB) v(ENHC) v(CLKHC) v(TESTHC) v(DVDDC) v(XC.RST) i(VCA) i(VCB)
 .control
 tran 0.5n 4.5u
 meas tran t_ra trig v(CLKA) val=0.5 rise=2 targ v(CLKHA) val=0.75 rise=2
@@ -40,6 +38,7 @@ meas tran t_rb trig v(CLKA) val=0.5 rise=2 targ v(CLKHB) val=1.7 rise=2
 meas tran t_fb trig v(CLKA) val=0.5 fall=2 targ v(CLKHB) val=1.7 fall=2
 meas tran i_a avg i(VCA) from=2u to=4.5u
 meas tran i_b avg i(VCB) from=2u to=4.5u
+meas tran i_d avg i(VDA) from=2u to=4.5u
 meas tran v_enha avg v(ENHA) from=2u to=3u
 meas tran v_enhb avg v(ENHB) from=2u to=3u
 meas tran v_pu1 max v(ENHC) from=0 to=1.5u
@@ -63,6 +62,9 @@ let a = -i_a * 1e6
 echo "static_1v5_ua = $&a"
 let a = -i_b * 1e6
 echo "static_3v4_ua = $&a"
+* DVDD feeds only the two EN pins once the clock has stopped
+let a = -i_d / 2 * 1e6
+echo "pulldown_ua = $&a"
 echo "enh_1v5_v = $&v_enha"
 echo "enh_3v4_v = $&v_enhb"
 let a = max(max(v_pu1, v_pu2), v_pu3)
