@@ -14,7 +14,7 @@ RVH VHS VOUTH 50
 VFB1 FBS1 0 PWL(0 0.5 100u 0.5 101u 1.19 141u 1.23)
 RFB1 FBS1 FB1 150k
 IB1 VDDC1 IB1 10u
-XEA1 FB1 VREF VC1 EN VOUTH IB1 VDDC1 0 error_amp
+XEA1 FB1 VREF VC1 EN VOUTH IB1 OV1 VDDC1 0 error_amp
 * comparator gate load on VC through the ramp buffer
 CL1 VC1 0 20f
 
@@ -26,7 +26,7 @@ RFB2 FBS2 FB2 150k
 VVC2 VCS2 0 dc 0.4 ac 1
 VM2 VCS2 VC2 0
 IB2 VDDC2 IB2 10u
-XEA2 FB2 VREF VC2 EN2 EN2 IB2 VDDC2 0 error_amp
+XEA2 FB2 VREF VC2 EN2 EN2 IB2 OV2 VDDC2 0 error_amp
 * The DC sweeps of this copy failed to converge at ss_cold (a singular matrix in the clamp
 * reference switch) until every node had a path to ground.
 .options rshunt=1e12
@@ -40,7 +40,7 @@ RFB3 FBS3 FB3 150k
 VVC3 VCS3 0 0.2
 RVC3 VCS3 VC3 10k
 IB3 VDDC3 IB3 10u
-XEA3 FB3 VREF VC3 EN3 0 IB3 VDDC3 0 error_amp
+XEA3 FB3 VREF VC3 EN3 0 IB3 OV3 VDDC3 0 error_amp
 
 * sense resistor, the geometry of the one in pwm_comp
 ISNS 0 RSNS 1m
