@@ -13,9 +13,9 @@ controller bias current at the 2.0 V, 50 mA operating point
 .param iavg0={vout0*iload/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
 * VC fitted to where the steady runs at tt, 1.6 V and 100 mA and at ff_hot, 2.4 V and 10 mA
-* settled, from the estimated peak current and duty. It includes the 50 mV that VSENSE reads with
+* settled, from the estimated peak current and duty. It includes the 40 mV that VSENSE reads with
 * no current.
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.225}
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
 .param vpre={vout0}
 .param tmax=0.5n
 

@@ -11,7 +11,7 @@ converter with TEST high: trim mode with EN low, normal operation with EN high, 
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*iload/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.225}
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
 .param vpre={vout0}
 .param enable=0
 .param rtest=1m

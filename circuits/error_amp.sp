@@ -68,7 +68,7 @@ XMNAW CCN NCL AGND AGND sg13_hv_nmos w=1u l=4u
 
 * clamp reference
 * Both taps sit one ladder unit (50 mV) higher than the current they stand for, because
-* VSENSE reads 50 mV at zero current.
+* VSENSE reads 40 mV at zero current, which leaves the clamps about 10 mA high.
 XMSWH VCLREF VOUTH TAPHI AGND sg13_hv_nmos w=1u l=0.6u
 XMSWL VCLREF VOUTHB TAPLO AGND sg13_hv_nmos w=1u l=0.6u
 XRL1 LAD1 AGND AGND rhigh w=0.5u l=15.5u b=0

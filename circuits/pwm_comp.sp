@@ -10,9 +10,10 @@ XMBP PB IBCMP AGND AGND sg13_hv_nmos w=2u l=2u
 XMPB PB PB VDDC VDDC sg13_hv_pmos w=8u l=1u
 
 * zero-current offset
-* 50 uA into the sense resistor lifts VSENSE to 50 mV at zero current, so the command
-* reaches a 50 mA peak with the ramp's NMOS sinks still in saturation.
-XMOFF VSENSE PB VDDC VDDC sg13_hv_pmos w=80u l=1u ng=8
+* 40 uA into the sense resistor lifts VSENSE to 40 mV at zero current, so the command
+* reaches a 60 mA peak with the ramp's NMOS sinks still in saturation. More would take the
+* controller bias past its 300 uA.
+XMOFF VSENSE PB VDDC VDDC sg13_hv_pmos w=64u l=1u ng=8
 
 * input pair, 10 uA tail
 XMT T PB VDDC VDDC sg13_hv_pmos w=16u l=1u
