@@ -359,7 +359,6 @@ Control loop
   to the clamp, so the hold never acts and the soft-start still runs 230 to 340 mV ahead of FB.
   Elsewhere it runs 50 to 160 mV ahead, because the hold acts only after the compensation
   capacitor has charged through RZ (about 24 us). This is still open.
-
 - The overvoltage comparator's first block run read 25 mV of hysteresis at FB, where the
   switched resistor drops only 10 mV. The testbench took FB at the instant OV switched, and the
   switching kicks FB through the follower's gate and the divider's 76 kOhm. It now reads FB
@@ -367,6 +366,11 @@ Control loop
 - With an rhigh drop alone the overvoltage trip moved from 4.2 % above VREF at ff_hot to 5.5 % at
   ss_cold (``blk_ovp``), because rhigh falls when hot while IBEA rises. Half rppd and half rhigh
   gives 4.8 to 5.4 %.
+- With the loop, sense-core and overvoltage changes together, bias_current read 302.6 uA at tt
+  against the 300 uA limit (298.6 uA before the overvoltage comparator was added). The
+  zero-current offset is 40 uA now instead of 50 uA, which gives 291.5 uA (``bias_current`` at
+  tt on the tree of ad40a21). Zero current sits at 40 mV on VSENSE, 10 mV under the clamp taps'
+  ladder unit, so the clamps stand about 10 mA higher than the current they were set for.
 
 Converter testbenches
 ---------------------
@@ -499,3 +503,14 @@ Converter testbenches
   once TEST was driven through 1 kOhm. With TEST driven hard, as before, the EN-high case runs.
   The free case keeps the 1 kOhm drive with 1 pF of pad capacitance on TEST, and then ran
   through 9 us at ff_hot.
+- In the CI run of ad40a21 two converter runs stopped with 'timestep too small'. The steady run
+  at tt, 2.0 V and 50 mA stopped at 6.2 us (first bad unknown vvin#branch), on a clock edge with
+  the inductor at -5.7 mA while VC was still falling from its preset. The same run on the tree of
+  5711cc3 had finished. The start-up run at ff_hot stopped at 74.7 us with VOUT at 3.05 V, first
+  bad unknown inside the rppd resistor of the overvoltage comparator's threshold. Neither is
+  mended yet (pending list).
+- In the same run ipk_jitter at ss_cold, 1.6 V and 100 mA read 5.04 % (0.49 % before the loop
+  change). The 25 us run had not settled: VOUT fell to 3.227 V in the first cycles and still
+  climbed about 3 mV a cycle through the last ten, while the inductor peak fell from 0.44 to
+  0.37 A. The fitted initial VC is off at ss_cold, and the loop recovers on the 44 us time
+  constant of its zero.

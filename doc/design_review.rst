@@ -2,8 +2,9 @@ Design review
 =============
 
 The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3 of its second
-reading) and in the first cut of the circuit (D1 to D7), with the fix that the design now carries
-and the run or test that covers it. Status gives the latest figure and the run that made it.
+reading), in the first cut of the circuit (D1 to D7) and in the corners work (D8 to D12), with
+the fix that the design now carries and the run or test that covers it. Status gives the latest
+figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of ad40a21.
 
 .. list-table::
    :header-rows: 1
@@ -35,45 +36,45 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - margin
      - low clamp while VOUT_HIGH is low
      - startup row at ss_cold with il_peak_a printed
-     - Built. While VOUT_HIGH is low the clamp is the lower of the low ladder tap and the VDDC-following level, 0.36 to 0.39 V of VC at VDDC 1.6 V (error-amplifier block run). The start-up run at tt kept the inductor peak at or under 0.27 A until VOUT_HIGH rose at 28 us (CI run, read from its waveform up to the stop).
+     - Built. While VOUT_HIGH is low the clamp is the lower of the low ladder tap and the VDDC-following level, 0.36 to 0.39 V of VC at VDDC 1.6 V (error-amplifier block run) before the taps moved 50 mV up for review item D12, and 0.417 V at ss_cold after it (design notes). The start-up run at tt of the CI run of 88362cb kept the inductor peak at or under 0.27 A until VOUT_HIGH rose at 28 us (read from its waveform up to its stop).
    * - R4
      - Trim taken at another operating point than use
      - can block gain_error
      - tester holds VOUT at 3.3 V and ATEST at 0.3 V in trim mode, cascoded mirror output
      - gain_error row (trim in TEST, measurement switching)
-     - Partly built. TEST routes the replica to ATEST and holds the switch on; the trim procedure and the TEST-mode comparison run are not built (pending list).
+     - Built. The trim procedure trims in TEST at 27 C and 2.0 V and prints the TEST reading against the switching reading 150 ns after turn-on at 27 C (test_to_switching_pct): -0.023 to 0.202 % at tt, 0.036 to 0.321 % at ss and -0.022 to 0.093 % at ff over 8 samples each (CI run), so one ss sample (3 of 8) is over the 0.3 % wanted (pending list).
    * - R5
      - Offset share of the gain budget assumed the largest Ron
      - margin
      - switch sized for Ron of at least 0.2 Ohm at every corner, residual offset 0.3 mV
      - gain_error row at ss_cold and ff_hot with mismatch samples
-     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim at mid codes gives at most 2.98 % gain error over 24 samples (CI run).
+     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim gives at most 0.482 % gain error after trim over 24 samples (CI run).
    * - R6
      - Keep-alive sink cannot flow and the loop saturates in each off-time
      - margin
      - off-time input bias near 0.15 V, sink off in the on-time, DC gain of 85 dB or more
      - gain_error row at 150 ns; recover_ns of the sense_trim bench (10 mA case)
-     - Built. recover_ns of sense_trim is 137 to 349 ns over samples and corners (CI run of the first cut), which is later than the peak at 10 mA and 2.4 V; the 10 mA run at ff_hot misses vout_10ma, which points at this recovery, not confirmed yet (pending list); the amplifier DC gain is 70.6 dB at ff_hot against the 85 dB target (design notes).
+     - Partly met. The replica recovers within 5 % before turn-off in the 10 mA valley case of sense_trim in 8 of 8 samples at tt and ff_hot and in 5 of 8 at ss_cold, 237 to 288 ns after turn-on (CI run). At ss_cold the loop trails the ramp by 4.2 to 5.6 mA at turn-off, set by the amplifier's gm over the capacitance at VG (design notes, pending list). The amplifier DC gain is 105.8 to 117.6 dB (``sense_loop``, CI run).
    * - R7
      - Slope current missing from the bias budget; clock-reset ramp drops cycles at light load
      - can block bias_current
      - slope subtracted from the command through a resistor, ramp reset at turn-off, bias
        measured clocked at D = 0.42
      - bias_current row; vout_10ma row at every corner
-     - Built. Ramp slope 0.29 to 0.43 V/us after the steeper ramp of D7, reset at turn-off (``blk_ramp`` at the three corners). bias_current reads 228 uA against 300 uA (CI run).
+     - Built. Ramp slope 0.29 to 0.43 V/us after the steeper ramp of D7, reset at turn-off (``blk_ramp`` at the three corners). bias_current reads 291.5 uA uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
    * - R8
      - Power-up can leave TEST asserted and short the cell through the inductor
      - can destroy the part
      - level shifters that power up low, DVDD-good detector forcing EN and TEST low
      - ``make power-up``: DVDD at 0 V, VIN at 2.4 V, switch off and cell current under 1 mA
-     - Open. Since the bias is enabled by EN or TEST, ``make power-up`` at 2.4 V shows GN at 1.33 V at ss_cold, because ENH and TESTH glitch before the DVDD-good detector acts. A capacitor on the detector kept GN at 0.42 V but reset VC at the start of every converter testbench, so it was taken out (pending list).
+     - Met. With DVDD at 0 V, VIN at 2.4 V and every logic pin open (internal pull-downs alone), ``make power-up`` holds GN at 0.076, 0.070 and 0.46 V and the cell current at 0.004, 0.002 and 0.41 mA at tt, ss_cold and ff_hot (tree of 7dc9373). A 54 fF MIM on one latch node makes each shifter power up low. At ff_hot GN reaches 0.46 V for about 3 ns while VDDC passes 0.5 V, before the low-side driver has a supply.
    * - R9
      - CI time had no slack
      - risks the time-out
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 21 to 24 s of one core per simulated cycle of the converter (CI run); the CI run took 59 minutes on 8 cores, over the 30 minutes aimed at (README).
+     - Measured: 41 to 48 s of one core per simulated microsecond of the converter, and the CI run took more than 80 minutes on 8 cores, over the 30 minutes aimed at (README, review item D11).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -129,20 +130,20 @@ and the run or test that covers it. Status gives the latest figure and the run t
      - margin
      - an offset step that holds over temperature and a regulated cascode
      - gain_error after trim at ss_cold and ff_hot; the step printed at -40, 27 and 125 C
-     - Open. The step is 0.17, 0.22 and 0.30 mV at ss_cold, tt and ff_hot (``blk_sense_steps``), and the amplifier's DC gain at ff_hot is 70.6 dB after the D2 change to the sense core.
+     - Met. The step is a code current through a 2 kOhm rppd in the input path, from a unit that a like resistor sets: 0.2515, 0.2473 and 0.2554 mV at 27 C (tt, ss, ff), moving at most 0.71 % from -40 to 125 C (``blk_sense_steps``, tree of 5d1181a). The amplifier's DC gain is 105.8 dB at ff_hot (``sense_loop``, tree of 21c9e51).
    * - D4
      - The gain testbench measures three dies with an ideal bias, untrimmed
      - evidence
      - one die stepped through 200, 300 and 400 mA with the trim procedure in one session
      - gain_error row
-     - Met. sense_trim is now the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 3.90 % (ff_hot, sample 5 of 8), 1.21 % at ss_cold and 0.59 % at tt, with every sample finished (sign-off run of the LX capacitor).
+     - Met. sense_trim is the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 0.482 % (ss_cold, sample 4 of 8), 0.386 % at ff_hot and 0.271 % at tt, with every sample finished (CI run).
    * - D5
      - Sense-loop phase margin of 57 degrees at ff_hot leaves nothing for the wiring of the
        drawn core (54.8 degrees with 50 fF on five nodes)
      - blocks sense_pm on the extracted core
      - at least 65 degrees on the schematic at every corner
      - sense_pm row
-     - Open. sense_loop gives 57.5 degrees at ff_hot after the D2 change (60.6 at tt, 62.2 at ss_cold).
+     - Met on the schematic. sense_loop gives 77.9 and 70.3 degrees at tt, 80.0 and 70.8 at ss_cold and 74.7 and 67.3 at ff_hot at 200 and 400 mA (CI run).
    * - D6
      - TEST mode has no current limit: with TEST and EN high at 2.4 V the switch stays on and
        about 1.9 A flows through the bench inductor
@@ -158,3 +159,47 @@ and the run or test that covers it. Status gives the latest figure and the run t
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
      - Partly met. The ramp resistor is 1.5 times longer (0.29 to 0.43 V/us), and ipk_jitter at 1.6 V and 100 mA reads 0.49 % at ss_cold, 0.21 % at tt and 0.13 % at ff_hot (sign-off run of the LX capacitor). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
+   * - D8
+     - Nothing limits VOUT when the loop is not in charge: with EN low and TEST high at 2.4 V
+       and VOUT not held, trim mode pumps VOUT toward 14 V; EN and TEST have no pull-down
+     - can destroy the part
+     - pull-downs inside the macro (1.2 MOhm rhigh) on EN, TEST, CLK and the trim pins; an
+       overvoltage comparator in the error amplifier (FB about 5 % above VREF, about 1 %
+       hysteresis) that ends the on-time and holds the switch off in every mode
+     - ``make test-mode``: 2.4 V, 10 mA, TEST high, EN low, VOUT free, vout_peak_v at most
+       3.6 V; ``make power-up`` with the pins open; ``blk_ovp``
+     - Met. ``blk_ovp`` trips at 4.97, 4.82 and 5.40 % above VREF and releases at 3.88, 3.56 and 4.56 % (tt, ss_cold, ff_hot). With VOUT free in trim mode VOUT peaks at 3.472, 3.472 and 3.494 V (``make test-mode``), and the pull-downs draw 0.52 to 1.55 uA a pin (``blk_level_shift``). These runs are on the tree of 7dc9373, before it was joined with the loop and sense changes, and were not run again on the joined tree.
+   * - D9
+     - Gain error after trim of 3.90 % at ff_hot against 4 %, with the mirror output device
+       taking its Vds from the signal and the trim units copied with m=, so they share one
+       mismatch draw
+     - blocks gain_error on the extracted core
+     - mirror cascodes on a fixed bias (0.3 V across the mirror devices), trim units repeated as
+       instances, a 0.4 % gain step, at most 3 % after trim on the schematic
+     - gain_error after trim at every corner with 8 samples; single-code steps and the TEST
+       reading against the switching reading printed by sense_trim
+     - Met on the schematic. In the CI run gain_error after trim is at most 0.482 % (ss_cold, sample 4 of 8), 0.386 % at ff_hot and 0.271 % at tt, and the single-code steps on each die are 0.248 to 0.263 mV and 0.378 to 0.408 %, with offset codes 26 to 39 and gain codes 10 to 19. Over codes 0 to 31 the gain step is 0.376 to 0.427 % (``blk_sense_steps``), and the mirror legs sit at 0.284 to 0.350 V with 1.8 to 2.5 mV between them (``blk_sense_amp``, tree of 5d1181a).
+   * - D10
+     - The voltage loop crosses over at 19 to 20 kHz, and its rhigh zero resistor against a
+       bias-set gm spreads crossover from 14 to 28 kHz over the corners
+     - causes vloop_ring, startup_drift and steady_drift
+     - zero resistor of rppd (727 kOhm), like the bias core that sets gm and the sense
+       resistor in the plant, with 60 pF and 1.5 pF
+     - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
+       printed by ``blk_error_amp``
+     - Partly met. ``blk_error_amp`` gives a crossover of 29.5, 31.2 and 26.1 kHz with 57, 53 and 61 degrees of margin at tt, ss_cold and ff_hot (tree of e014ad9), so the margin is short of 60 degrees at tt and ss_cold (pending list). In the CI run vloop_ring reads 0 to 1.98, steady_drift up to 34.0 mV and startup_drift 0.15 mV at tt, a figure not read when this was written at ss_cold and no figure at ff_hot, where the run stopped. Two attempts are recorded for vloop_ring and one each for steady_drift and startup_drift.
+   * - D11
+     - CI took 87 to 101 of the 120 minutes that a landing allows
+     - blocks every landing once the core is drawn
+     - steady runs of 25 us, load steps of 55.5 us, a start-up run that stops once VOUT has held
+       the band for 25 us, KLU in the converter testbenches
+     - the CI wall time that ``.ci/run`` prints; the CPU time of each converter run in the README
+     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took more than 80 minutes on 8 cores, over the 45 minutes, at 34 to 48 s of one core a converter microsecond (README, pending list).
+   * - D12
+     - The command cannot fall below about 0.1 A, because the ramp's NMOS sinks hold VCMD at
+       0.1 V or more, while 10 mA at 2.4 V needs a peak near 80 mA
+     - blocks vout_10ma at ff_hot
+     - 40 uA from the comparator bias into the 1 kOhm sense resistor puts zero current at
+       40 mV on VSENSE, and the clamp taps of VC sit one ladder unit higher
+     - vout_10ma and steady_drift at every corner; the startup row holds the band to the end
+     - Met. In the CI run vout_10ma reads 1.20 % at ff_hot, 2.4 V, 0.77 % at ss_cold and 0.46 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.22 mV at ff_hot, but 12.1 mV at ss_cold and 4.24 mV at tt, where the 25 us runs have not settled (pending list). Two attempts are recorded for vout_10ma.
