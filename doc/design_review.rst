@@ -74,7 +74,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 41 to 48 s of one core per simulated microsecond of the converter, and the CI run took more than 80 minutes on 8 cores, over the 30 minutes aimed at (README, review item D11).
+     - Measured: 41 to 48 s of one core per simulated microsecond of the converter, and the CI run took 85 minutes on 8 cores, over the 30 minutes aimed at (README, review item D11).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -187,14 +187,14 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        resistor in the plant, with 60 pF and 1.5 pF
      - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
        printed by ``blk_error_amp``
-     - Partly met. ``blk_error_amp`` gives a crossover of 29.5, 31.2 and 26.1 kHz with 57, 53 and 61 degrees of margin at tt, ss_cold and ff_hot (tree of e014ad9), so the margin is short of 60 degrees at tt and ss_cold (pending list). In the CI run vloop_ring reads 0 to 1.98, steady_drift up to 34.0 mV and startup_drift 0.15 mV at tt, a figure not read when this was written at ss_cold and no figure at ff_hot, where the run stopped. Two attempts are recorded for vloop_ring and one each for steady_drift and startup_drift.
+     - Partly met. ``blk_error_amp`` gives a crossover of 29.5, 31.2 and 26.1 kHz with 57, 53 and 61 degrees of margin at tt, ss_cold and ff_hot (tree of e014ad9), so the margin is short of 60 degrees at tt and ss_cold (pending list). In the CI run vloop_ring reads 0 to 1.98, steady_drift up to 34.0 mV and startup_drift 0.15 mV at tt, 8.29 mV at ss_cold and no figure at ff_hot, where the run stopped. Two attempts are recorded for vloop_ring and one each for steady_drift and startup_drift.
    * - D11
      - CI took 87 to 101 of the 120 minutes that a landing allows
      - blocks every landing once the core is drawn
      - steady runs of 25 us, load steps of 55.5 us, a start-up run that stops once VOUT has held
        the band for 25 us, KLU in the converter testbenches
      - the CI wall time that ``.ci/run`` prints; the CPU time of each converter run in the README
-     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took more than 80 minutes on 8 cores, over the 45 minutes, at 34 to 48 s of one core a converter microsecond (README, pending list).
+     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took 85 minutes on 8 cores, over the 45 minutes, at 34 to 48 s of one core a converter microsecond (README, pending list).
    * - D12
      - The command cannot fall below about 0.1 A, because the ramp's NMOS sinks hold VCMD at
        0.1 V or more, while 10 mA at 2.4 V needs a peak near 80 mA

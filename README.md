@@ -30,7 +30,7 @@ from the second plan review.
 | vout_10ma | at most 3 % | 1.20 % | ff_hot, 2.4 V (ss_cold 0.77 %, tt 0.46 %) | schematic | met |
 | vout_100ma | at most 3 % | 0.99 % | ss_cold, 1.6 V (ff_hot 0.69 %, tt 0.29 %) | schematic | met |
 | ipk_jitter | at most 2 % | 5.04 % | ss_cold, 1.6 V, 100 mA (tt 0.28 %, ff_hot 0.55 %) | schematic | open |
-| startup | at most 100 us | no figure at ff_hot | ff_hot: the run stopped at 74.7 us (tt 73.8 us, ss_cold a figure not read when this was written) | schematic | open |
+| startup | at most 100 us | no figure at ff_hot | ff_hot: the run stopped at 74.7 us (ss_cold 83.0 us, tt 73.8 us) | schematic | open |
 | regulation_typ | at most 3 % | no figure: the run stopped at 6.2 us | tt, 2.0 V, 50 mA | schematic | open |
 | vloop_ring | at most 0.25 | 1.98 | tt, 10 to 100 mA (ss_cold 1.52 and 1.82, ff_hot 0 and 1.80; the second figure of each pair is the 80 to 100 mA step) | schematic | open |
 | bias_current | at most 300 uA | 291.5 uA | tt | schematic | met |
@@ -38,11 +38,11 @@ from the second plan review.
 | model_agreement | at most 1 % | model not built | | | open |
 | efficiency (stretch) | at least 85 % | no figure: the regulation_typ run stopped | tt, 2.0 V, 50 mA | schematic | open |
 | steady_drift (own) | at most 3 mV | 34.0 mV | ss_cold, 1.6 V, 100 mA (ss_cold 10 mA 12.1 mV, tt 10 mA 4.24 mV, ff_hot 100 mA 3.94 mV) | schematic | open |
-| startup_drift (own) | at most 3 mV | no figure at ff_hot | ff_hot: the run stopped (tt 0.15 mV, ss_cold a figure not read when this was written) | schematic | open |
+| startup_drift (own) | at most 3 mV | 8.29 mV | ss_cold (tt 0.15 mV; no figure at ff_hot, where the run stopped) | schematic | open |
 | startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes | | schematic | open |
 
 All figures come from `.ci/run` in a fresh clone of ad40a21 (`signoff run signoff/boost.toml`,
-more than 80 minutes on 8 cores), which ended SIGNOFF OPEN. The rows that failed there are on the
+85 minutes on 8 cores), which ended SIGNOFF FAIL, because the pending list of that commit still held vout_10ma, which is met now, and did not yet hold regulation_typ, ipk_jitter and startup. The rows that failed there are on the
 pending list with their figures. gain_error is a figure after trim: the trim procedure sets both
 codes of every sample at 27 C and 2.0 V in TEST and then measures the same die at the corner.
 The planted fault (the bias start-up device left unconnected) is caught by bias_startup in the
@@ -125,11 +125,11 @@ added, the 25 us steady run at tt took 712 s with KLU, 28.5 s a microsecond (des
 |---|---|---|
 | steady state, 10 runs | 25 us | 17.1 to 20.1 min |
 | load step, 3 runs | 55.5 us | 31.7 to 35.6 min |
-| start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 56.1 min at tt; the ss_cold run had not finished when this was written |
+| start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 56.1 min (tt, 100.8 us) and 63.5 min (ss_cold, 110.0 us); the ff_hot run stopped at 74.7 us |
 | bias current | 15 us | 10.7 min |
 
 signoff runs the rows in the order of the limits file, so the three start-up runs begin only
 after the steady-state runs, about 23 minutes in, and the slowest of them sets the wall time.
-`make check` took more than 80 minutes on 8 cores, against the 45 minutes aimed at (review item
+`make check` took 85 minutes on 8 cores, against the 45 minutes aimed at (review item
 D11, pending list). Every converter bench sets `minutes` with room for a slow corner on a loaded
 machine.
