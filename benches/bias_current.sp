@@ -8,15 +8,11 @@ controller bias current at the 2.0 V, 50 mA operating point
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
 .param iload=0.05
-.param vout0=3.3 eff0=0.9
-.param duty0={1 - vdd*eff0/vout0}
-.param iavg0={vout0*iload/(vdd*eff0)}
-.param ripple0={vdd*duty0*1u/4.7u}
-* VC fitted to where the steady runs at tt, 1.6 V and 100 mA and at ff_hot, 2.4 V and 10 mA
-* settled, from the estimated peak current and duty. It includes the 40 mV that VSENSE reads with
-* no current.
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
+.param iset={iload}
+.include benches/parts/steady_state.inc
 .param vpre={vout0}
+* the inductor starts at 0 A, with the PMOS switch off
+.param il0=0
 .param tmax=0.5n
 
 .include circuits/boost.sp

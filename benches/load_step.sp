@@ -9,32 +9,30 @@ boost converter load steps from steady state
 * fast-sink threshold.
 .param ilo=0.01 imid=0.08 ihi=0.1
 .param tlarge=4u tdown=25u tsmall=35u tstop=55.5u
-.param vout0=3.3 eff0=0.9
-.param duty0={1 - vdd*eff0/vout0}
-.param iavg0={vout0*ilo/(vdd*eff0)}
-.param ripple0={vdd*duty0*1u/4.7u}
-* VC fitted to where the steady runs at tt, 1.6 V and 100 mA and at ff_hot, 2.4 V and 10 mA
-* settled, from the estimated peak current and duty. It includes the 40 mV that VSENSE reads with
-* no current.
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
-* The inductor starts at 0 A, so VOUT starts higher by the charge that the load takes while
-* the current builds up over the first cycles.
-.param vpre={vout0 + 1.5u*ilo/4.7u}
+.param iset={ilo}
+.include benches/parts/steady_state.inc
+* VOUT at its target and the inductor at its estimated current, as in the steady-state testbench.
+.param vpre={vout0}
+.param il0={ivalley0}
 .param tmax=0.5n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
 
 Vstep vout nstep 0
-Istep nstep 0 pwl(0 0 0.5u {ilo} {tlarge} {ilo} {tlarge + 0.1u} {ihi} {tdown} {ihi} {tdown + 0.1u} {imid}
-+ {tsmall} {imid} {tsmall + 0.1u} {ihi})
+* Steps with tanh edges, 80 ns from 10 to 90 % like the 0.1 us ramps of a pulse source, and no
+* breakpoints, which stopped the converter runs at clock edges.
+Bstep nstep 0 i = {ilo}*min(time/0.5u, 1)
++ + ({ihi} - {ilo})*(1 + tanh((time - {tlarge} - 50n)/36n))/2
++ + ({imid} - {ihi})*(1 + tanh((time - {tdown} - 50n)/36n))/2
++ + ({ihi} - {imid})*(1 + tanh((time - {tsmall} - 50n)/36n))/2
 Ven en_src 0 {dvdd}
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 
-* PMOS switch and its driver off at the start, as they are with VOUT preset. Left at 0 V, the
-* driver's inner nodes turn the switch on at the first step and the run stops there.
-.ic v(xdut.xcore.gp)={vpre} v(xdut.xcore.xhsdrv.n1)={vpre} v(xdut.xcore.xhsdrv.n3)={vpre}
+* LX at VOUT with the PMOS switch and its driver on, as in the steady-state testbench.
+.ic v(lx)={vpre} v(xdut.xcore.gp)=0 v(xdut.xcore.xhsdrv.n1)=0 v(xdut.xcore.xhsdrv.n2)={vpre}
+.ic v(xdut.xcore.xhsdrv.n3)=0 v(xdut.xcore.xhsdrv.gatep)={vpre} v(xdut.xcore.xhsdrv.gaten)={vpre}
 
 * loop states, on the capacitors and their inner nodes
 .ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}

@@ -7,17 +7,14 @@ boost converter in steady state from initial conditions
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
-.param vout0=3.3 eff0=0.9
-.param duty0={1 - vdd*eff0/vout0}
-.param iavg0={vout0*iload/(vdd*eff0)}
-.param ripple0={vdd*duty0*1u/4.7u}
-* VC fitted to where the steady runs at tt, 1.6 V and 100 mA and at ff_hot, 2.4 V and 10 mA
-* settled, from the estimated peak current and duty. It includes the 40 mV that VSENSE reads with
-* no current.
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
-* The inductor starts at 0 A, so VOUT starts higher by the charge that the load takes while
-* the current builds up over the first cycles.
-.param vpre={vout0 + 1.5u*iload/4.7u}
+.param iset={iload}
+.include benches/parts/steady_state.inc
+* VOUT starts at its target and the inductor at its estimated current, with the PMOS switch on.
+* A VOUT preset above the target, to cover the charge that the load takes while the current builds
+* up from 0 A, pulled VC down through the zero resistor in the first microseconds, and the loop
+* then recovered on the 44 us time constant of its zero.
+.param vpre={vout0}
+.param il0={ivalley0}
 .param tstop=25u
 
 .include circuits/boost.sp
@@ -29,9 +26,10 @@ Ven en_src 0 {dvdd}
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 
-* PMOS switch and its driver off at the start, as they are with VOUT preset. Left at 0 V, the
-* driver's inner nodes turn the switch on at the first step and the run stops there.
-.ic v(xdut.xcore.gp)={vpre} v(xdut.xcore.xhsdrv.n1)={vpre} v(xdut.xcore.xhsdrv.n3)={vpre}
+* LX at VOUT with the PMOS switch and its driver on, as the inductor current needs. With LX
+* preset and the switch off, the run stopped at its first step.
+.ic v(lx)={vpre} v(xdut.xcore.gp)=0 v(xdut.xcore.xhsdrv.n1)=0 v(xdut.xcore.xhsdrv.n2)={vpre}
+.ic v(xdut.xcore.xhsdrv.n3)=0 v(xdut.xcore.xhsdrv.gatep)={vpre} v(xdut.xcore.xhsdrv.gaten)={vpre}
 
 * loop states, on the capacitors and their inner nodes
 .ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}

@@ -7,12 +7,11 @@ converter with TEST high: trim mode with EN low, normal operation with EN high, 
 * in trim. The third is trim mode at 10 mA with nothing holding VOUT, which only the overvoltage
 * comparator stops.
 .param iload=0.1
-.param vout0=3.3 eff0=0.9
-.param duty0={1 - vdd*eff0/vout0}
-.param iavg0={vout0*iload/(vdd*eff0)}
-.param ripple0={vdd*duty0*1u/4.7u}
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
+.param iset={iload}
+.include benches/parts/steady_state.inc
 .param vpre={vout0}
+* the inductor starts at 0 A, with the PMOS switch off
+.param il0=0
 .param enable=0
 .param rtest=1m
 

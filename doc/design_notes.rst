@@ -507,10 +507,29 @@ Converter testbenches
   at tt, 2.0 V and 50 mA stopped at 6.2 us (first bad unknown vvin#branch), on a clock edge with
   the inductor at -5.7 mA while VC was still falling from its preset. The same run on the tree of
   5711cc3 had finished. The start-up run at ff_hot stopped at 74.7 us with VOUT at 3.05 V, first
-  bad unknown inside the rppd resistor of the overvoltage comparator's threshold. Neither is
-  mended yet (pending list).
+  bad unknown inside the rppd resistor of the overvoltage comparator's threshold. Both stops
+  came at a corner of the bench clock's pulse (6.202 us is the end of a rising edge, 74.7 us the
+  start of a falling one): the simulator stepped to 0.07 ps short of the breakpoint and the step
+  then shrank to 6e-22 s. The same steady run repeated the stop at 6.202 us with the pulse clock,
+  and ran to its end (0.245 %, 90.97 % efficiency) with a clock of tanh edges that sets no
+  breakpoint, 1.7 ns from 10 to 90 %. The start-up run at ff_hot then settled in 79.1 us. All
+  converter testbenches use that clock now, and the load steps have tanh edges too.
 - In the same run ipk_jitter at ss_cold, 1.6 V and 100 mA read 5.04 % (0.49 % before the loop
   change). The 25 us run had not settled: VOUT fell to 3.227 V in the first cycles and still
   climbed about 3 mV a cycle through the last ten, while the inductor peak fell from 0.44 to
   0.37 A. The fitted initial VC is off at ss_cold, and the loop recovers on the 44 us time
   constant of its zero.
+- The steady and load-step testbenches preset VOUT 32 mV above 3.3 V at 100 mA, to cover the
+  charge that the load takes while the inductor current builds up from 0 A. Through the zero
+  resistor that pulled VC from 0.64 to about 0.3 V in the first 2 us at ss_cold (a 3 us run with
+  the loop nodes saved), and VOUT then fell to 3.227 V. Both testbenches now start with VOUT at
+  3.3 V, the inductor at its estimated current and the PMOS switch on (benches/parts/steady_state.inc).
+  At tt, 1.6 V and 100 mA the 25 us run then read 0.086 mV of drift and 0.063 % of ipk_jitter.
+  With LX preset and the switch off, the run stopped at its first step.
+- With those presets the run at ss_cold, 1.6 V and 100 mA read 36.4 % of ipk_jitter: some cycles
+  end at the first comparison after blanking (46 ns on-time) and the next run to the maximum
+  duty. A 12 us run with VSENSE saved shows why: after turn-on the replica rings for about
+  40 ns, up to 0.58 V from a 0.20 A valley and 0.65 V from a 0.31 A valley, and blanking ends
+  about 30 ns after GN rises, when the ring from the larger valley is still above the command.
+  A blanking capacitor 1.5 times larger was tried in runs that did not reach their end, and is
+  not in the circuit.
