@@ -26,15 +26,8 @@ Ven en_src 0 {dvdd}
 Ren en_src en 1k
 Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
 
-* LX at VOUT with the PMOS switch and its driver on, as the inductor current needs. With LX
-* preset and the switch off, the run stopped at its first step.
-.ic v(lx)={vpre} v(xdut.xcore.gp)=0 v(xdut.xcore.xhsdrv.n1)=0 v(xdut.xcore.xhsdrv.n2)={vpre}
-.ic v(xdut.xcore.xhsdrv.n3)=0 v(xdut.xcore.xhsdrv.gatep)={vpre} v(xdut.xcore.xhsdrv.gaten)={vpre}
-
-* loop states, on the capacitors and their inner nodes
-.ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}
-.ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
-.ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
+* switch and loop states of the regulating converter
+.include benches/parts/regulating.inc
 
 .param tmax=0.5n
 .tran 0.05n {tstop} 0 {tmax} uic

@@ -1,9 +1,9 @@
 * converter testbench parts
 
 * The output capacitor starts at vpre, the inductor at il0, and the run needs no operating point
-* (uic). DVDD and the reference are up from the start. Where EN is high from the start it is high before VDDC rises
-* from the preset VOUT, and the error amplifier's EN-low reset never empties the preset VC. The
-* clock starts at 0.2 us, after VIN.
+* (uic). DVDD and the reference are up from the start. Where EN is high from the start it is high
+* before VDDC rises from the preset VOUT, and the error amplifier's EN-low reset never empties the
+* preset VC. The clock starts at 0.2 us, after VIN.
 Vvin vin 0 pwl(0 0 20n {vdd})
 Vdvdd dvdd 0 {dvdd}
 Vref vref_src 0 1.2

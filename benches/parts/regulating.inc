@@ -1,0 +1,12 @@
+* Initial conditions of the converter instance Xdut in regulation, for the decks that include
+* benches/parts/steady_state.inc and set vpre and il0 from it.
+
+* LX at VOUT with the PMOS switch and its driver on, as the inductor current needs. With LX
+* preset and the switch off, the run stopped at its first step.
+.ic v(lx)={vpre} v(xdut.xcore.gp)=0 v(xdut.xcore.xhsdrv.n1)=0 v(xdut.xcore.xhsdrv.n2)={vpre}
+.ic v(xdut.xcore.xhsdrv.n3)=0 v(xdut.xcore.xhsdrv.gatep)={vpre} v(xdut.xcore.xhsdrv.gaten)={vpre}
+
+* loop states, on the capacitors and their inner nodes
+.ic v(xdut.xcore.vc)={vc0} v(xdut.xcore.xea.xcp.1)={vc0}
+.ic v(xdut.xcore.xea.ccn)={vc0} v(xdut.xcore.xea.xcc.1)={vc0}
+.ic v(xdut.xcore.xea.ss)=1.4 v(xdut.xcore.xea.xcss.1)=1.4
