@@ -137,9 +137,11 @@ XG7 Q SETPB MAXDB OFFREQ VDDC AGND pwm_timing_nand3
 XG8 GNLO OFFREQ MODE PSONB VDDC AGND pwm_timing_nand3
 XI10 PSONB PSON VDDC AGND pwm_timing_buf
 
-* blanking, from the set edge to 40 ns after GN rises
+* blanking, from the set edge to 50 to 60 ns after GN rises
+* At ss_cold the replica rings for about 40 ns after turn-on, up to 0.65 V on VSENSE from a
+* 0.31 A valley, and with 13.8 um (30 to 43 ns) the on-time ended there at the first comparison.
 XR2 GNLO GNR AGND rppd w=0.5u l=192u b=0
-XC2 GNR AGND cap_cmim w=13.8u l=13.8u
+XC2 GNR AGND cap_cmim w=17u l=17u
 XI11 GNR GNRB VDDC AGND pwm_timing_slow
 XI12 GNRB GNRD VDDC AGND pwm_timing_inv
 XG9 GNLO GNRD GNLATE VDDC AGND pwm_timing_nor2

@@ -18,9 +18,10 @@ XMBNB VF BA AGND AGND sg13_hv_nmos w=2u l=4u
 XCW VF AGND cparasitic c=50f
 
 * series resistor
-* 0.29 to 0.43 V/us, 1.5 times the slope that left a period-2 pattern in the inductor
-* peaks at ss_cold, 1.6 V and 100 mA (sensed downslope 0.43 V/us)
-XRS VF VCMD AGND rhigh w=0.5u l=18u b=0
+* 0.35 to 0.56 V/us over the corners and VC. With 18 um (0.26 to 0.42 V/us) the inductor peaks
+* alternated at ss_cold, 1.6 V and 100 mA and decayed by only 0.93 a cycle, because the losses
+* there stretch the duty to about 0.68.
+XRS VF VCMD AGND rhigh w=0.5u l=24u b=0
 
 * ramp capacitor, charged during the on-time
 XMCI CI PB VDDC VDDC sg13_hv_pmos w=8u l=4u

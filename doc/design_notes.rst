@@ -531,5 +531,34 @@ Converter testbenches
   duty. A 12 us run with VSENSE saved shows why: after turn-on the replica rings for about
   40 ns, up to 0.58 V from a 0.20 A valley and 0.65 V from a 0.31 A valley, and blanking ends
   about 30 ns after GN rises, when the ring from the larger valley is still above the command.
-  A blanking capacitor 1.5 times larger was tried in runs that did not reach their end, and is
+  The blanking capacitor is now 1.5 times larger, and blanking ends 54 ns after GN rises at tt,
+  60 ns at ss_cold and 50 ns at ff_hot (``blk_timing``). The same steady run (``signoff sim``
+  on the tree of cc319ed with that capacitor) then read 2.27 % of ipk_jitter and 2.69 mV of
+  drift.
+- Those 2.27 % came from a period-2 pattern in the inductor peaks (0.3605 and 0.3525 A in the
+  last ten cycles) that decayed by only about 0.93 a cycle. At ss_cold, 1.6 V and 100 mA the
+  inductor's 0.98 Ohm and the switches stretch the duty to about 0.68, where the downslope is
+  about twice the upslope and the ramp of 0.26 to 0.42 V/us compensates too little. A series
+  resistor of 24 um instead of 18 um in the ramp gives 0.35 to 0.56 V/us (``blk_ramp``), and the
+  run (same tree with both changes) then read 0.518 % of ipk_jitter and 1.58 mV of drift. At ff_hot, 2.4 V and 10 mA it read
+  0.109 % and 3.00 mV.
+- In the steady runs the tracking clamp of VC starts at 0 V and takes about 1 us to charge
+  through its rhigh dividers, so it clamped VC in the first cycle at ff_hot (a 2 us run with the
+  loop nodes saved). Its divider and output are preset now. The error amplifier's output sink
+  and the ramp's VC buffer still start without bias and take about 0.3 us to come up. A preset
+  on their nodes did not hold, because nothing biases them yet, so VCMD starts near 1.8 V and
+  the first inductor peak reaches 0.18 to 0.32 A. That first peak lifts VOUT by up to 25 mV at
+  10 mA, from where the loop recovers on the time constant of its zero.
+- In the CI run of 6a2f403 ipk_jitter reads 0.94 % at ss_cold, 0.79 % at ff_hot and 0.074 % at
+  tt. The steeper ramp has a cost at ff_hot, 1.6 V and 100 mA, a point that only ipk_jitter and
+  the load step run: there VC needs about 0.8 V, inside the soft onset of the high clamp (0.85 V,
+  ``blk_error_amp``), and rises only 2 to 5 mV a microsecond. The steady run there ends at
+  3.19 V and still falling, and after the load steps VOUT falls to 3.12 V and stays there, which
+  is why vloop_ring reads 0 at ff_hot. With the high clamp tap one ladder unit higher (0.90 V)
+  the steady run ended at 3.21 V, still falling, so the tap alone does not mend it. The tap is
   not in the circuit.
+- With the steeper ramp, 0.6 pF on VC no longer makes the inductor peaks alternate: the steady
+  run at ss_cold, 1.6 V and 100 mA read 0.825 % of ipk_jitter, and ``blk_error_amp`` gives 62.6,
+  60.4 and 64.9 degrees of loop margin at tt, ss_cold and ff_hot. The alternation that 0.6 pF
+  seemed to cause came from the ramp. The capacitor is still 1.5 pF, because no whole CI run has
+  been made with 0.6 pF.

@@ -4,7 +4,7 @@ Design review
 The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3 of its second
 reading), in the first cut of the circuit (D1 to D7) and in the corners work (D8 to D12), with
 the fix that the design now carries and the run or test that covers it. Status gives the latest
-figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of ad40a21.
+figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 6a2f403.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +23,14 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - hysteretic comparator drives the selector gates rail to rail, VIN side on at power-up,
        break-before-make changeover
      - startup row at every corner (vddc_min_v printed); crossing run at ss, -40 C, 2.4 V
-     - Built. The selector block run holds VDDC within 37 mV of the selected supply and switches up 0.14 to 0.18 V above VIN. In the CI start-up runs VDDC stayed at 1.544 V or above at 1.6 V input (vddc_min_v at ff_hot; 1.552 V at ss_cold, 1.548 V at tt up to its stop).
+     - Built. The selector block run holds VDDC within 37 mV of the selected supply and switches up 0.14 to 0.18 V above VIN. In the CI start-up runs VDDC stayed at 1.546 V or above at 1.6 V input (vddc_min_v at ff_hot; 1.554 V at ss_cold, 1.551 V at tt).
    * - R2
      - Error-amplifier wind-up at the end of start-up: about 9 % overshoot and 115 us settling
      - blocks
      - soft-start preset to FB at EN, anti-windup of the compensation capacitor, fast sink when FB
        is 1 % high
      - startup row with vout_peak_v printed (under 3.5 V)
-     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.34 V at ss_cold, 3.35 V at tt and 3.36 V at ff_hot (sign-off run of the LX capacitor, under 3.5 V).
+     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.330 V at ss_cold, 3.334 V at tt and 3.345 V at ff_hot (CI run, under 3.5 V).
    * - R3
      - Sense path out of range while VDDC equals VIN, so the clamp stops limiting
      - margin
@@ -61,7 +61,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - slope subtracted from the command through a resistor, ramp reset at turn-off, bias
        measured clocked at D = 0.42
      - bias_current row; vout_10ma row at every corner
-     - Built. Ramp slope 0.29 to 0.43 V/us after the steeper ramp of D7, reset at turn-off (``blk_ramp`` at the three corners). bias_current reads 291.5 uA uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
+     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 6a2f403). bias_current reads 292.2 uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
    * - R8
      - Power-up can leave TEST asserted and short the cell through the inductor
      - can destroy the part
@@ -74,7 +74,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 41 to 48 s of one core per simulated microsecond of the converter, and the CI run took 85 minutes on 8 cores, over the 30 minutes aimed at (README, review item D11).
+     - Measured: 34 to 50 s of one core per simulated microsecond of the converter, and the CI run took 93 minutes on 8 cores, over the 30 minutes aimed at (README, review item D11).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -124,7 +124,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        to the full clamp above 2.4 V); a wider output select and mirror in the sense core
      - startup row at every corner with il_peak_a and duty_max printed; readable current against
        VDDC at ss_cold and tt (``blk_sense_range``)
-     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``). In the sign-off run of the LX capacitor the start-up settles in 84.0 us at ss_cold, 74.9 us at tt and 76.9 us at ff_hot, with duty_max 0.84, 0.78 and 0.74 and il_peak_a 0.44, 0.49 and 0.44 A. The crossed corners show a maximum duty of 0.695 with fast passives at ss, -40 C (document "Crossed corners").
+     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``, tree of 6a2f403). In the CI run the start-up settles in 87.8 us at ss_cold, 79.2 us at tt and 90.9 us at ff_hot, with duty_max 0.84, 0.78 and 0.74 and il_peak_a 0.47, 0.44 and 0.36 A. The crossed corners show a maximum duty of 0.695 with fast passives at ss, -40 C (document "Crossed corners").
    * - D3
      - The offset trim step follows temperature and the amplifier's gain falls hot
      - margin
@@ -158,7 +158,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Partly met. The ramp resistor is 1.5 times longer (0.29 to 0.43 V/us), and ipk_jitter at 1.6 V and 100 mA reads 0.49 % at ss_cold, 0.21 % at tt and 0.13 % at ff_hot (sign-off run of the LX capacitor). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
+     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.94 % at ss_cold, 0.074 % at tt and 0.79 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp leaves VC near its clamp at ff_hot, 1.6 V and 100 mA (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
    * - D8
      - Nothing limits VOUT when the loop is not in charge: with EN low and TEST high at 2.4 V
        and VOUT not held, trim mode pumps VOUT toward 14 V; EN and TEST have no pull-down
@@ -187,14 +187,14 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        resistor in the plant, with 60 pF and 1.5 pF
      - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
        printed by ``blk_error_amp``
-     - Partly met. ``blk_error_amp`` gives a crossover of 29.5, 31.2 and 26.1 kHz with 57, 53 and 61 degrees of margin at tt, ss_cold and ff_hot (tree of e014ad9), so the margin is short of 60 degrees at tt and ss_cold (pending list). In the CI run vloop_ring reads 0 to 1.98, steady_drift up to 34.0 mV and startup_drift 0.15 mV at tt, 8.29 mV at ss_cold and no figure at ff_hot, where the run stopped. Two attempts are recorded for vloop_ring and one each for steady_drift and startup_drift.
+     - Partly met. ``blk_error_amp`` gives a crossover of 29.5, 31.2 and 26.1 kHz with 57, 53 and 61 degrees of margin at tt, ss_cold and ff_hot (tree of e014ad9), so the margin is short of 60 degrees at tt and ss_cold (pending list). With 0.6 pF instead of 1.5 pF and the ramp of 6a2f403 the same block run gives 30.5, 32.7 and 26.8 kHz with 62.6, 60.4 and 64.9 degrees, and ipk_jitter at ss_cold reads 0.825 % in a single steady run; that capacitor waits for a whole CI run. In the CI run vloop_ring reads 0 to 1.76, steady_drift up to 13.3 mV and startup_drift 11.5 mV at tt, 6.39 mV at ss_cold and 24.1 mV at ff_hot. Three attempts are recorded for vloop_ring and one each for steady_drift and startup_drift.
    * - D11
      - CI took 87 to 101 of the 120 minutes that a landing allows
      - blocks every landing once the core is drawn
      - steady runs of 25 us, load steps of 55.5 us, a start-up run that stops once VOUT has held
        the band for 25 us, KLU in the converter testbenches
      - the CI wall time that ``.ci/run`` prints; the CPU time of each converter run in the README
-     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took 85 minutes on 8 cores, over the 45 minutes, at 34 to 48 s of one core a converter microsecond (README, pending list).
+     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took 93 minutes on 8 cores, over the 45 minutes, at 34 to 50 s of one core a converter microsecond, and its start-up runs take 64 to 70 minutes from about 22 minutes in (README, pending list).
    * - D12
      - The command cannot fall below about 0.1 A, because the ramp's NMOS sinks hold VCMD at
        0.1 V or more, while 10 mA at 2.4 V needs a peak near 80 mA
@@ -202,4 +202,4 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - 40 uA from the comparator bias into the 1 kOhm sense resistor puts zero current at
        40 mV on VSENSE, and the clamp taps of VC sit one ladder unit higher
      - vout_10ma and steady_drift at every corner; the startup row holds the band to the end
-     - Met. In the CI run vout_10ma reads 1.20 % at ff_hot, 2.4 V, 0.77 % at ss_cold and 0.46 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.22 mV at ff_hot, but 12.1 mV at ss_cold and 4.24 mV at tt, where the 25 us runs have not settled (pending list). Two attempts are recorded for vout_10ma.
+     - Met. In the CI run vout_10ma reads 1.01 % at ff_hot, 2.4 V, 0.68 % at ss_cold and 0.41 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 13.3 mV at ss_cold, 4.90 mV at ff_hot and 3.13 mV at tt, where the 25 us runs have not settled (pending list). Two attempts are recorded for vout_10ma.

@@ -7,8 +7,9 @@
 .param ripple0={vdd*duty0*1u/4.7u}
 * VC fitted to where the steady runs at tt, 1.6 V and 100 mA and at ff_hot, 2.4 V and 10 mA
 * settled, from the estimated peak current and duty. It includes the 40 mV that VSENSE reads with
-* no current.
-.param vc0={1.56*(iavg0 + ripple0/2) + 0.665*duty0 - 0.235}
+* no current. The duty term has 0.11 V/us more than that fit for the steeper ramp (24 um series
+* resistor), as the run at ss_cold, 1.6 V and 100 mA settled with it.
+.param vc0={1.56*(iavg0 + ripple0/2) + 0.775*duty0 - 0.235}
 * Inductor current at the start. Until the first clock edge at 0.2 us the PMOS switch conducts and
 * the current falls at (VOUT - VIN)/L, so it starts that much above the valley and meets the
 * valley at the first turn-on.
