@@ -10,10 +10,11 @@ boost converter load steps from steady state
 .param ilo=0.01 imid=0.08 ihi=0.1
 .param tlarge=4u tdown=25u tsmall=35u tstop=55.5u
 .param iset={ilo}
+.param tclk0=0.201u
 .include benches/parts/steady_state.inc
 * VOUT at its target and the inductor at its estimated current, as in the steady-state testbench.
-.param vpre={vout0}
-.param il0={ivalley0}
+.param vpre={vstart0}
+.param il0={istart0}
 .param tmax=0.5n
 
 .include circuits/boost.sp

@@ -7,6 +7,7 @@ boost converter start-up from enable
 * before enable VOUT sits one body diode below the cell
 .param vpre={vdd - 0.45}
 .param il0=0
+.param tclk0=0.201u
 .param tmax=0.5n
 
 .include circuits/boost.sp

@@ -8,13 +8,18 @@ boost converter in steady state from initial conditions
 .options klu
 
 .param iset={iload}
+* The first clock edge comes at 1 us. The controller's bias starts at 0 V with the run and settles
+* in about 0.8 us; while it settles VC is kicked up by about 0.2 V and VCMD starts near 1.7 V, and
+* with the first edge at 0.2 us the first two inductor peaks were 40 to 60 % high and VOUT rose
+* 20 mV in 3 us at tt, 2.0 V and 10 mA.
+.param tclk0=1.001u
 .include benches/parts/steady_state.inc
-* VOUT starts at its target and the inductor at its estimated current, with the PMOS switch on.
-* A VOUT preset above the target, to cover the charge that the load takes while the current builds
-* up from 0 A, pulled VC down through the zero resistor in the first microseconds, and the loop
-* then recovered on the 44 us time constant of its zero.
-.param vpre={vout0}
-.param il0={ivalley0}
+* The inductor starts at the current that meets the valley at the first edge, with the PMOS switch
+* on, and VOUT below its target by the charge that it takes until then. A VOUT preset above the
+* target pulled VC down through the zero resistor in the first microseconds, and the loop then
+* recovered on the 44 us time constant of its zero.
+.param vpre={vstart0}
+.param il0={istart0}
 .param tstop=25u
 
 .include circuits/boost.sp

@@ -67,8 +67,12 @@ XMNCO VC NCL AGND AGND sg13_hv_nmos w=8u l=4u
 XMNAW CCN NCL AGND AGND sg13_hv_nmos w=1u l=4u
 
 * clamp reference
-* Both taps sit one ladder unit (50 mV) higher than the current they stand for, because
-* VSENSE reads 40 mV at zero current, which leaves the clamps about 10 mA high.
+* The low tap sits one ladder unit (50 mV) higher than the current it stands for, because
+* VSENSE reads 40 mV at zero current, which leaves the clamp about 10 mA high.
+* The high tap is at 1.1 V, four units above its first place: the command less the slope
+* (0.35 to 0.56 V/us) needs VC near 0.87 V at ff_hot, 1.6 V and 100 mA, and the clamp pair
+* takes current from about 0.1 V below its tap. With the tap at 0.9 V it held VC there and
+* pulled the soft-start down, and VOUT stayed near 3.2 V at that point.
 XMSWH VCLREF VOUTH TAPHI AGND sg13_hv_nmos w=1u l=0.6u
 XMSWL VCLREF VOUTHB TAPLO AGND sg13_hv_nmos w=1u l=0.6u
 XRL1 LAD1 AGND AGND rhigh w=0.5u l=15.5u b=0
@@ -88,18 +92,18 @@ XRL14 LAD14 LAD13 AGND rhigh w=0.5u l=15.5u b=0
 XRL15 LAD15 LAD14 AGND rhigh w=0.5u l=15.5u b=0
 XRL16 LAD16 LAD15 AGND rhigh w=0.5u l=15.5u b=0
 XRL17 LAD17 LAD16 AGND rhigh w=0.5u l=15.5u b=0
-XRL18 TAPHI LAD17 AGND rhigh w=0.5u l=15.5u b=0
-XRL19 LAD19 TAPHI AGND rhigh w=0.5u l=15.5u b=0
+XRL18 LAD18 LAD17 AGND rhigh w=0.5u l=15.5u b=0
+XRL19 LAD19 LAD18 AGND rhigh w=0.5u l=15.5u b=0
 XRL20 LAD20 LAD19 AGND rhigh w=0.5u l=15.5u b=0
 XRL21 LAD21 LAD20 AGND rhigh w=0.5u l=15.5u b=0
-XRL22 LAD22 LAD21 AGND rhigh w=0.5u l=15.5u b=0
-XRL23 LAD23 LAD22 AGND rhigh w=0.5u l=15.5u b=0
+XRL22 TAPHI LAD21 AGND rhigh w=0.5u l=15.5u b=0
+XRL23 LAD23 TAPHI AGND rhigh w=0.5u l=15.5u b=0
 XRL24 VREF LAD23 AGND rhigh w=0.5u l=15.5u b=0
 
 * clamp level that follows VDDC
 * VCLTRK = 0.53 VDDC - 0.36 V keeps the peak current inside what the sense
 * path reads at low VDDC (0.37 A against 0.46 A at 1.6 V), and passes the
-* ladder's high tap above VDDC 2.4 V. It sits about 35 mV above the wanted VC,
+* ladder's high tap (1.1 V) near VDDC 2.75 V. It sits about 35 mV above the wanted VC,
 * which is the clamp pair's offset when the soft-start hold balances it.
 XRTA VDDC TRKDIV AGND rhigh w=0.5u l=895u b=0
 XRTB TRKDIV AGND AGND rhigh w=0.5u l=345u b=0
@@ -122,9 +126,10 @@ XCTM VCLTRK TRKB cap_cmim w=18u l=18u
 * the crossover follows gm alone instead of the rhigh spread.
 XRZ VC CCN AGND rppd w=0.5u l=1429u b=0
 XCC CCN AGND cap_cmim w=200u l=200u
-* XCP keeps the gain from VOUT to VC low at half the clock frequency. With 0.6 pF the inductor
-* peaks alternated at ss_cold, 1.6 V and 100 mA.
-XCP VC AGND cap_cmim w=31.6u l=31.6u
+* XCP keeps the gain from VOUT to VC low at half the clock frequency. 0.6 pF leaves 60 degrees
+* of loop margin at ss_cold (1.5 pF left 53); the inductor peaks alternated with it only while the
+* ramp was less steep.
+XCP VC AGND cap_cmim w=20u l=20u
 
 * disable
 XMVCR VC ENB AGND AGND sg13_hv_nmos w=1u l=0.6u

@@ -10,7 +10,10 @@ Vref vref_src 0 1.2
 Rvref vref_src vref 1k
 * The clock has tanh edges (1.7 ns from 10 to 90 %) and no breakpoints. With a pulse source the
 * simulator stepped to within 0.1 ps of an edge corner and stopped there ('timestep too small').
-Bclk clk_src 0 v = {dvdd}/2*(1 + tanh(220*sin(2*pi*1e6*(time - 0.201u))))
+* The first rising edge comes at tclk0, which the deck sets; before it the clock is held low by a
+* tanh gate that opens 0.1 us earlier, so a deck can let the controller's bias settle first.
+Bclk clk_src 0 v = {dvdd}/4*(1 + tanh(220*sin(2*pi*1e6*(time - {tclk0}))))
++ *(1 + tanh(1e8*(time - {tclk0} + 0.1u)))
 Rclk clk_src clk 50
 
 * inductor with its loss (Q of 30 at 1 MHz), output capacitor with ESR
