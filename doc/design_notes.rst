@@ -549,16 +549,46 @@ Converter testbenches
   on their nodes did not hold, because nothing biases them yet, so VCMD starts near 1.8 V and
   the first inductor peak reaches 0.18 to 0.32 A. That first peak lifts VOUT by up to 25 mV at
   10 mA, from where the loop recovers on the time constant of its zero.
-- In the CI run of 6a2f403 ipk_jitter reads 0.94 % at ss_cold, 0.79 % at ff_hot and 0.074 % at
-  tt. The steeper ramp has a cost at ff_hot, 1.6 V and 100 mA, a point that only ipk_jitter and
-  the load step run: there VC needs about 0.8 V, inside the soft onset of the high clamp (0.85 V,
-  ``blk_error_amp``), and rises only 2 to 5 mV a microsecond. The steady run there ends at
-  3.19 V and still falling, and after the load steps VOUT falls to 3.12 V and stays there, which
-  is why vloop_ring reads 0 at ff_hot. With the high clamp tap one ladder unit higher (0.90 V)
-  the steady run ended at 3.21 V, still falling, so the tap alone does not mend it. The tap is
-  not in the circuit.
+- In a whole CI run of the circuits of 5fe5fe6 ipk_jitter reads 0.94 % at ss_cold, 0.79 % at
+  ff_hot and 0.074 % at tt. The steeper ramp has a cost at ff_hot, 1.6 V and 100 mA, a point that
+  only ipk_jitter and the load step run: there VC needs about 0.87 V, and the high clamp sat at
+  0.85 V (``blk_error_amp``). The steady run there ended at 3.19 V and still falling, and after
+  the load steps VOUT fell to 3.12 V and stayed there, which is why vloop_ring read 0 at ff_hot.
+  Single steady runs there (``signoff sim`` on the circuits of 5f28d1f with the tap moved, and
+  the earlier start of the steady testbench) ended at 3.225 V with the tap two ladder units higher
+  and at 3.235 V with three, VC still rising at 8 mV a microsecond. The high tap is
+  now four units higher, at 1.1 V (VC clamped at 1.05 to 1.07 V with VDDC at 3.3 V,
+  ``blk_error_amp``); the steady run with the new start (next entries) then bottoms at 3.2415 V
+  and turns up, with VC at 0.858 V and rising, 0.2 V under the clamp. What is left there is the
+  fitted VC, about 0.13 V under what that point needs.
 - With the steeper ramp, 0.6 pF on VC no longer makes the inductor peaks alternate: the steady
-  run at ss_cold, 1.6 V and 100 mA read 0.825 % of ipk_jitter, and ``blk_error_amp`` gives 62.6,
-  60.4 and 64.9 degrees of loop margin at tt, ss_cold and ff_hot. The alternation that 0.6 pF
-  seemed to cause came from the ramp. The capacitor is still 1.5 pF, because no whole CI run has
-  been made with 0.6 pF.
+  run at ss_cold, 1.6 V and 100 mA read 0.825 % of ipk_jitter, and ``blk_error_amp`` gives 30.5,
+  32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of loop margin at tt, ss_cold and ff_hot.
+  The alternation that 0.6 pF seemed to cause came from the ramp. XCP is 0.6 pF now.
+- A 3 us steady run at tt, 2.0 V and 10 mA with the bias nodes saved shows the start: VDDC comes
+  up in 20 ns, the bias (PG, the error amplifier's PB) settles in about 0.8 us, VC is kicked from
+  0.29 to 0.49 V meanwhile and VCMD starts at 1.7 V. With the first clock edge at 0.2 us the first
+  two inductor peaks were 0.18 and 0.21 A against 0.13 A, and VOUT rose 20 mV in 3 us. The steady
+  testbench now holds the clock low until 1 us, starts the inductor at the current that decays
+  to the valley by then (through the inductor's 0.98 Ohm and about 0.2 Ohm of switch), and VOUT
+  below 3.3 V by the charge that it takes meanwhile. At tt, 2.0 V and 10 mA the drift fell from
+  3.13 to 0.63 mV, and at ss_cold, 1.6 V and 10 mA the fast sink no longer fired.
+- With that start, the fitted VC was 60 to 100 mV high at 10 mA at every corner, and 70 mV low at
+  ff_hot, 2.4 V and 100 mA: the ramp's slope and the comparator's offset move the VC that a
+  peak current needs by about 0.1 V between ss_cold and ff_hot, and no deck parameter tells the
+  corner. VC is refitted over the five points that settled (2.09 V/A, 0.575 V per unit of duty,
+  less 0.264 V; worst point 31 mV off). Single runs then read 0.29 to 2.44 mV of drift at five
+  of the six points of the row, and 6.83 mV at ff_hot, 2.4 V and 10 mA, where 40 mV of VC is only
+  about 14 mA of peak current and VC falls about 1.5 mV a microsecond (second steady_drift attempt).
+  The CI run of 5f28d1f read the same six figures.
+- The load step at ff_hot, 1.6 V, 10 to 100 mA is slew-limited: VC must rise from about 0.3 to
+  0.87 V, and the error amplifier gives at most its 2 uA tail into the 54 to 60 pF of XCC, 33 to
+  37 mV a microsecond, so VOUT falls for about 18 us, to 3.164 V, before it turns (single load-step
+  runs with the tap at 1.05 and 1.1 V, the same to 0.1 mV until then). In the CI run of 5f28d1f
+  VOUT fell to 3.145 V at ff_hot, 3.178 V at tt and 3.193 V at ss_cold after that step. A larger tail raises the
+  gm and the crossover with it; a source that charges CCN while FB is well below VREF, the
+  counterpart of the fast sink, is not built.
+- At the end of the start-up the fast sink holds VOUT near its threshold (1.24 % high at ff_hot,
+  3.336 V in a start-up run) while CCN falls, until the loop hands back and VOUT falls to 3.3 V on
+  the zero's time constant. startup_drift depends on whether the last 10 us of the run fall
+  before or inside that hand-back (second startup_drift attempt).

@@ -4,7 +4,7 @@ Design review
 The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3 of its second
 reading), in the first cut of the circuit (D1 to D7) and in the corners work (D8 to D12), with
 the fix that the design now carries and the run or test that covers it. Status gives the latest
-figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 6a2f403.
+figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 5f28d1f.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - soft-start preset to FB at EN, anti-windup of the compensation capacitor, fast sink when FB
        is 1 % high
      - startup row with vout_peak_v printed (under 3.5 V)
-     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.330 V at ss_cold, 3.334 V at tt and 3.345 V at ff_hot (CI run, under 3.5 V).
+     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.329 V at ss_cold, 3.336 V at tt and 3.346 V at ff_hot (CI run, under 3.5 V).
    * - R3
      - Sense path out of range while VDDC equals VIN, so the clamp stops limiting
      - margin
@@ -61,20 +61,20 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - slope subtracted from the command through a resistor, ramp reset at turn-off, bias
        measured clocked at D = 0.42
      - bias_current row; vout_10ma row at every corner
-     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 6a2f403). bias_current reads 292.2 uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
+     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 5fe5fe6). bias_current reads 292.2 uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
    * - R8
      - Power-up can leave TEST asserted and short the cell through the inductor
      - can destroy the part
      - level shifters that power up low, DVDD-good detector forcing EN and TEST low
      - ``make power-up``: DVDD at 0 V, VIN at 2.4 V, switch off and cell current under 1 mA
-     - Met. With DVDD at 0 V, VIN at 2.4 V and every logic pin open (internal pull-downs alone), ``make power-up`` holds GN at 0.076, 0.070 and 0.46 V and the cell current at 0.004, 0.002 and 0.41 mA at tt, ss_cold and ff_hot (tree of 7dc9373). A 54 fF MIM on one latch node makes each shifter power up low. At ff_hot GN reaches 0.46 V for about 3 ns while VDDC passes 0.5 V, before the low-side driver has a supply.
+     - Met. With DVDD at 0 V, VIN at 2.4 V and every logic pin open (internal pull-downs alone), ``make power-up`` holds GN at or under 0.076, 0.070 and 0.46 V, and the cell current at or under 0.30, 0.51 and 0.45 mA, ending at 0.004, 0.002 and 0.41 mA, at tt, ss_cold and ff_hot (tree of 5f28d1f). A 54 fF MIM on one latch node makes each shifter power up low. At ff_hot GN reaches 0.46 V for about 3 ns while VDDC passes 0.5 V, before the low-side driver has a supply.
    * - R9
      - CI time had no slack
      - risks the time-out
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 34 to 50 s of one core per simulated microsecond of the converter, and the CI run took 93 minutes on 8 cores, over the 30 minutes aimed at (README, review item D11).
+     - Measured: 41 to 69 s of wall time per simulated microsecond of the converter with the cores shared by runs outside CI (34 to 50 s for the circuits of 5fe5fe6 with less sharing), and the CI run took 114 minutes on 8 cores, over the 45 minutes aimed at (README, review item D11).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -96,7 +96,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - steady and start-up runs must show a cycle-averaged drift under 3 mV over their last 10 us;
        the 10 mA steady run is 60 us long
      - steady_drift and startup_drift rows
-     - Built: steady_drift and startup_drift rows; the 10 mA steady run is 50 us long. steady_drift is open: 57.0 mV in the 10 mA run at ff_hot while VOUT climbs, 3.3 to 4.3 mV in three 100 mA runs, 0.15 to 1.6 mV elsewhere. startup_drift is open: 17.1 mV at tt, where VOUT still swings after settling, 1.79 mV at ss_cold and 0.54 mV at ff_hot (sign-off run of the LX capacitor).
+     - Built: steady_drift and startup_drift rows. The steady runs are 25 us long at both loads, from initial conditions computed in the deck, as review item D11 asks. steady_drift is open: 6.83 mV in the 10 mA run at ff_hot while VOUT climbs, 0.29 to 2.44 mV at the other five points. startup_drift is open: 24.4 mV at ff_hot, 11.6 mV at ss_cold and 3.42 mV at tt, where the last 10 us fall inside the loop's hand-back after the fast sink (CI run).
    * - C3
      - The fast VC sink clips the overshoot after a 10 to 100 mA step, so a poorly damped loop can
        still pass vloop_ring
@@ -124,7 +124,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        to the full clamp above 2.4 V); a wider output select and mirror in the sense core
      - startup row at every corner with il_peak_a and duty_max printed; readable current against
        VDDC at ss_cold and tt (``blk_sense_range``)
-     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``, tree of 6a2f403). In the CI run the start-up settles in 87.8 us at ss_cold, 79.2 us at tt and 90.9 us at ff_hot, with duty_max 0.84, 0.78 and 0.74 and il_peak_a 0.47, 0.44 and 0.36 A. The crossed corners show a maximum duty of 0.695 with fast passives at ss, -40 C (document "Crossed corners").
+     - Built. The sense path reads 0.46 A at ss_cold and 0.47 A at tt with VDDC at 1.6 V (``blk_sense_range``), the clamp at VDDC 1.6 V is 0.36 to 0.39 V of VC (``blk_error_amp``), and the maximum duty is 0.71 to 0.79 (``blk_timing``, tree of 5fe5fe6). The VDDC-following clamp hands over to the high tap near VDDC 2.75 V, since that tap moved to 1.1 V (design notes). In the CI run the start-up settles in 87.0 us at ss_cold, 76.0 us at tt and 84.0 us at ff_hot, with duty_max 0.84, 0.78 and 0.74 and il_peak_a 0.47, 0.51 and 0.44 A. The crossed corners show a maximum duty of 0.695 with fast passives at ss, -40 C (document "Crossed corners").
    * - D3
      - The offset trim step follows temperature and the amplifier's gain falls hot
      - margin
@@ -150,7 +150,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - can destroy the part
      - TEST acts only while EN is low, and the switch follows CLK in TEST
      - a run with TEST and EN high at 2.4 V next to the power-up run
-     - Built. Trim mode is TEST with EN low: the switch follows CLK from the end of the set pulse and the bias runs; with EN high TEST does nothing. ``make test-mode`` at 2.4 V gave a longest trim-mode on-time of 447 to 456 ns against the 500 ns clock high time, and 395 to 500 ns with EN and TEST high, where the converter regulates. That run was made before the DVDD-good capacitor was taken out again (power-up row of the pending list).
+     - Built. Trim mode is TEST with EN low: the switch follows CLK from the end of the set pulse and the bias runs; with EN high TEST does nothing. ``make test-mode`` at 2.4 V gives a longest trim-mode on-time of 453, 449 and 457 ns at tt, ss_cold and ff_hot against the 500 ns clock high time, and 330 to 461 ns with EN and TEST high, where the converter regulates (tree of 5f28d1f).
    * - D7
      - ipk_jitter of 10.6 to 11.2 % points at erratic tripping; the replica recovers after the
        peak at 2.4 V and 10 mA; the efficiency window includes VOUT drift
@@ -158,7 +158,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.94 % at ss_cold, 0.074 % at tt and 0.79 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp leaves VC near its clamp at ff_hot, 1.6 V and 100 mA (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (91.1 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
+     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.687 % at ss_cold, 0.267 % at tt and 0.637 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp needs VC near 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp tap of VC moved to 1.1 V (1.05 to 1.07 V of VC, ``blk_error_amp``); VOUT there is still low in the steady and load-step runs (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (90.9 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
    * - D8
      - Nothing limits VOUT when the loop is not in charge: with EN low and TEST high at 2.4 V
        and VOUT not held, trim mode pumps VOUT toward 14 V; EN and TEST have no pull-down
@@ -168,7 +168,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        hysteresis) that ends the on-time and holds the switch off in every mode
      - ``make test-mode``: 2.4 V, 10 mA, TEST high, EN low, VOUT free, vout_peak_v at most
        3.6 V; ``make power-up`` with the pins open; ``blk_ovp``
-     - Met. ``blk_ovp`` trips at 4.97, 4.82 and 5.40 % above VREF and releases at 3.88, 3.56 and 4.56 % (tt, ss_cold, ff_hot). With VOUT free in trim mode VOUT peaks at 3.472, 3.472 and 3.494 V (``make test-mode``), and the pull-downs draw 0.52 to 1.55 uA a pin (``blk_level_shift``). These runs are on the tree of 7dc9373, before it was joined with the loop and sense changes, and were not run again on the joined tree.
+     - Met. ``blk_ovp`` trips at 4.97, 4.82 and 5.40 % above VREF and releases at 3.88, 3.56 and 4.56 % (tt, ss_cold, ff_hot). With VOUT free in trim mode VOUT peaks at 3.472, 3.472 and 3.494 V and the comparator trips 10.8 to 12.8 us into the run and holds the switch off for the 5.2 to 6.8 us that the run goes on (``make test-mode``, tree of 5f28d1f), and the pull-downs draw 0.52 to 1.55 uA a pin (``blk_level_shift``, tree of 7dc9373).
    * - D9
      - Gain error after trim of 3.90 % at ff_hot against 4 %, with the mirror output device
        taking its Vds from the signal and the trim units copied with m=, so they share one
@@ -187,14 +187,14 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        resistor in the plant, with 60 pF and 1.5 pF
      - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
        printed by ``blk_error_amp``
-     - Partly met. ``blk_error_amp`` gives a crossover of 29.5, 31.2 and 26.1 kHz with 57, 53 and 61 degrees of margin at tt, ss_cold and ff_hot (tree of e014ad9), so the margin is short of 60 degrees at tt and ss_cold (pending list). With 0.6 pF instead of 1.5 pF and the ramp of 6a2f403 the same block run gives 30.5, 32.7 and 26.8 kHz with 62.6, 60.4 and 64.9 degrees, and ipk_jitter at ss_cold reads 0.825 % in a single steady run; that capacitor waits for a whole CI run. In the CI run vloop_ring reads 0 to 1.76, steady_drift up to 13.3 mV and startup_drift 11.5 mV at tt, 6.39 mV at ss_cold and 24.1 mV at ff_hot. Three attempts are recorded for vloop_ring and one each for steady_drift and startup_drift.
+     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.687 % (CI run). In the CI run vloop_ring reads 0 to 1.93, steady_drift up to 6.83 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.42 mV at tt, 11.6 mV at ss_cold and 24.4 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Three attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
    * - D11
      - CI took 87 to 101 of the 120 minutes that a landing allows
      - blocks every landing once the core is drawn
      - steady runs of 25 us, load steps of 55.5 us, a start-up run that stops once VOUT has held
        the band for 25 us, KLU in the converter testbenches
      - the CI wall time that ``.ci/run`` prints; the CPU time of each converter run in the README
-     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took 93 minutes on 8 cores, over the 45 minutes, at 34 to 50 s of one core a converter microsecond, and its start-up runs take 64 to 70 minutes from about 22 minutes in (README, pending list).
+     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took 114 minutes on 8 cores that up to five runs outside CI shared (93 minutes for the circuits of 5fe5fe6 with less sharing), over the 45 minutes, and its start-up runs took 75 to 83 minutes from 30 minutes in (README, pending list).
    * - D12
      - The command cannot fall below about 0.1 A, because the ramp's NMOS sinks hold VCMD at
        0.1 V or more, while 10 mA at 2.4 V needs a peak near 80 mA
@@ -202,4 +202,4 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - 40 uA from the comparator bias into the 1 kOhm sense resistor puts zero current at
        40 mV on VSENSE, and the clamp taps of VC sit one ladder unit higher
      - vout_10ma and steady_drift at every corner; the startup row holds the band to the end
-     - Met. In the CI run vout_10ma reads 1.01 % at ff_hot, 2.4 V, 0.68 % at ss_cold and 0.41 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 13.3 mV at ss_cold, 4.90 mV at ff_hot and 3.13 mV at tt, where the 25 us runs have not settled (pending list). Two attempts are recorded for vout_10ma.
+     - Met. In the CI run vout_10ma reads 0.676 % at ff_hot, 2.4 V, 0.143 % at ss_cold and 0.201 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.29 mV at ss_cold, 1.13 mV at tt and 6.83 mV at ff_hot, where the fitted VC preset is about 40 mV high and the 25 us run has not settled (pending list). Two attempts are recorded for vout_10ma.

@@ -7,7 +7,7 @@ crossover. We tried the closest network that keeps a zero near 5 kHz: XRZ 1.6 ti
 unchanged, so the crossover moves up by 1.6 times, to about 48 kHz at tt. The phase margin of
 the hand estimate (integrating plant, zero at 5 kHz, XCP pole at 230 kHz, the right-half-plane
 zero at 1.6 V and 100 mA and half a cycle of delay) is about 52 degrees, under the 60 degrees of
-review item D10. The run used the blanking of 6a2f403 with the earlier ramp (18 um series
+review item D10. The run used the blanking of 5fe5fe6 with the earlier ramp (18 um series
 resistor).
 
 Result (``signoff sim signoff/boost.toml load_step --corner tt --at vdd=1.6``): ring ratios of

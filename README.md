@@ -27,22 +27,22 @@ from the second plan review.
 | gain_error | at most 4 % | 0.482 % after trim | ss_cold, sample 4 of 8 (ff_hot 0.386 %, tt 0.271 %) | schematic | met |
 | offset_sigma | at most 2 mV | 1.00 mV | tt, 30 samples | schematic | met |
 | sense_pm | at least 55 deg | 67.3 deg | ff_hot, 400 mA (tt 70.3, ss_cold 70.8) | schematic | met |
-| vout_10ma | at most 3 % | 1.01 % | ff_hot, 2.4 V (ss_cold 0.68 %, tt 0.41 %) | schematic | met |
-| vout_100ma | at most 3 % | 0.94 % | ff_hot, 2.4 V (ss_cold 0.32 %, tt 0.21 %) | schematic | met |
-| ipk_jitter | at most 2 % | 0.94 % | ss_cold, 1.6 V, 100 mA (ff_hot 0.79 %, tt 0.074 %) | schematic | met |
-| startup | at most 100 us | 90.9 us | ff_hot (ss_cold 87.8 us, tt 79.2 us) | schematic | met |
-| regulation_typ | at most 3 % | 0.176 % | tt, 2.0 V, 50 mA | schematic | met |
-| vloop_ring | at most 0.25 | 1.76 | tt, 10 to 100 mA (tt 1.53, ss_cold 1.64 and 1.61, ff_hot 0 and 0; the second figure of each pair is the 80 to 100 mA step) | schematic | open |
+| vout_10ma | at most 3 % | 0.676 % | ff_hot, 2.4 V (ss_cold 0.143 %, tt 0.201 %) | schematic | met |
+| vout_100ma | at most 3 % | 0.609 % | ss_cold, 1.6 V (ff_hot 0.608 %, tt 0.433 %) | schematic | met |
+| ipk_jitter | at most 2 % | 0.687 % | ss_cold, 1.6 V, 100 mA (ff_hot 0.637 %, tt 0.267 %) | schematic | met |
+| startup | at most 100 us | 87.0 us | ss_cold (ff_hot 84.0 us, tt 76.0 us) | schematic | met |
+| regulation_typ | at most 3 % | 0.156 % | tt, 2.0 V, 50 mA | schematic | met |
+| vloop_ring | at most 0.25 | 1.93 | tt, 10 to 100 mA (tt 0.94, ss_cold 1.33 and 1.13, ff_hot 0 and 0.72; the second figure of each pair is the 80 to 100 mA step) | schematic | open |
 | bias_current | at most 300 uA | 292.2 uA | tt | schematic | met |
 | bias_startup | at most 10 us | 1.43 us | ff_hot (tt 1.26 us, ss_cold 1.00 us) | schematic | met |
 | model_agreement | at most 1 % | model not built | | | open |
-| efficiency (stretch) | at least 85 % | 90.95 % | tt, 2.0 V, 50 mA | schematic | met |
-| steady_drift (own) | at most 3 mV | 13.3 mV | ss_cold, 1.6 V, 10 mA (ff_hot 2.4 V 100 mA 5.90 mV and 10 mA 4.90 mV, tt 2.0 V 10 mA 3.13 mV; 0.35 and 0.90 mV at 100 mA at ss_cold and tt) | schematic | open |
-| startup_drift (own) | at most 3 mV | 24.1 mV | ff_hot (tt 11.5 mV, ss_cold 6.39 mV) | schematic | open |
-| startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes | | schematic | open |
+| efficiency (stretch) | at least 85 % | 90.91 % | tt, 2.0 V, 50 mA | schematic | met |
+| steady_drift (own) | at most 3 mV | 6.83 mV | ff_hot, 2.4 V, 10 mA (ff_hot 100 mA 2.07 mV, tt 10 mA 1.13 mV and 100 mA 2.44 mV, ss_cold 10 mA 0.29 mV and 100 mA 1.58 mV) | schematic | open |
+| startup_drift (own) | at most 3 mV | 24.4 mV | ff_hot (ss_cold 11.6 mV, tt 3.42 mV) | schematic | open |
+| startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes of review item D2 | | schematic | open |
 
-All figures come from `.ci/run` in a fresh clone of 6a2f403 (`signoff run signoff/boost.toml`,
-93 minutes on 8 cores), which ended SIGNOFF OPEN: every row that failed there is on the pending
+All figures come from `.ci/run` in a fresh clone of 5f28d1f (`signoff run signoff/boost.toml`,
+114 minutes on 8 cores that other runs shared, see Simulation cost), which ended SIGNOFF OPEN: every row that failed there is on the pending
 list with its figure. gain_error is a figure after trim: the trim procedure sets both codes of
 every sample at 27 C and 2.0 V in TEST and then measures the same die at the corner. The planted
 fault (the bias start-up device left unconnected) is caught by bias_startup in the same run.
@@ -52,33 +52,40 @@ instance of its own, and takes its offset step from a resistor-set unit current,
 holds 0.247 to 0.255 mV from -40 to 125 C (`blk_sense_steps`). At ss_cold the replica still
 recovers from a negative valley before turn-off in only 5 of 8 samples.
 
-The voltage loop crosses over at 26 to 31 kHz at 1.6 V and 100 mA with an rppd zero resistor
-that tracks the gm (`blk_error_amp`), and 40 uA into the sense resistor puts zero current at
-40 mV on both comparator inputs, so the command reaches the light-load peaks. The loop recovers
-from a load step on the 44 us time constant of its zero, longer than the 20 cycles that the
-load-step testbench reads, so vloop_ring reads up to 1.76. The 25 us steady runs start with the
-controller's bias nodes at 0 V, and the first inductor peak overshoots, so the runs at 10 mA and
-at ff_hot have not settled by their last 10 us (steady_drift).
+The voltage loop crosses over at 30.5, 32.7 and 26.6 kHz at 1.6 V and 100 mA with 62.6, 60.4
+and 65.0 degrees of margin at tt, ss_cold and ff_hot (`blk_error_amp` on the tree of 5f28d1f),
+with an rppd zero resistor that tracks the gm, and 40 uA into the sense resistor puts zero
+current at 40 mV on both comparator inputs, so the command reaches the light-load peaks. The
+loop recovers from a load step on the 44 us time constant of its zero, longer than the 20
+cycles that the load-step testbench reads, so vloop_ring stays open. At ff_hot the 10 to 100 mA
+step is also slew-limited: VC has to rise about 0.57 V, and the error amplifier's 2 uA tail
+charges its 54 pF at about 37 mV/us, so VOUT falls for about 18 us (design notes).
+
+The steady runs hold the clock low for the first microsecond, while the controller's bias
+settles, and start the inductor and VOUT where that wait leaves them at the estimated valley and
+at 3.3 V. Their VC preset is one fit over the three corners, 31 mV off at its worst point, and at
+ff_hot, 2.4 V and 10 mA that is enough to leave VOUT rising through the run (steady_drift).
 
 Blanking ends 50 to 60 ns after the low-side gate rises, longer than the 40 ns of the plan,
 because at ss_cold the replica rings for about 40 ns after turn-on. The slope compensation is
 0.35 to 0.56 V/us, because at 1.6 V and 100 mA the losses stretch the duty to about 0.68. With
-that ramp, VC at ff_hot, 1.6 V and 100 mA needs about 0.8 V, near its 0.85 V clamp, and VOUT
-sags there to 3.19 V in the steady run and to 3.12 V after the load steps (pending list,
-clamp_1v6). No locked row judges that point.
+that ramp VC needs about 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp of VC sits at 1.05
+to 1.07 V (`blk_error_amp`), one ladder tap of 1.1 V.
 
 An overvoltage comparator in the error amplifier ends the on-time and holds the switch off once
 FB is about 5 % above VREF, in every mode, and every logic pin is pulled down inside the macro.
-With TEST high, EN low and VOUT not held at 2.4 V and 10 mA, VOUT peaks at 3.47 to 3.49 V
-(`make test-mode`), and with DVDD at 0 V and every pin open the switch stays off and the cell
-draws at most 0.41 mA (`make power-up`). Both runs were made on the tree of 7dc9373, before
-the loop, sense-core, blanking and ramp changes joined it, and were not repeated since.
+With TEST high, EN low and VOUT not held at 2.4 V and 10 mA, VOUT peaks at 3.472, 3.472 and
+3.494 V at tt, ss_cold and ff_hot (`make test-mode`), where the longest trim-mode on-time is 449
+to 457 ns against the 500 ns clock high time. With DVDD at 0 V and every pin open, the switch
+gate stays at or under 0.076 V at tt and ss_cold and reaches 0.46 V for a few nanoseconds at
+ff_hot, and the cell draws at most 0.51 mA (`make power-up`). Both runs were made on the tree of
+5f28d1f.
 
 ![steady state at tt](doc/img/steady_tt.png)
 
 ![start-up at tt](doc/img/startup_tt.png)
 
-Both plots come from the CI run of 6a2f403 named above: the regulation_typ run (tt, 2.0 V,
+Both plots come from the CI run of 5f28d1f named above: the regulation_typ run (tt, 2.0 V,
 50 mA) and the start-up run at tt, 1.6 V and 10 mA.
 
 The pending list (`signoff/pending`) holds every row that is not met yet, with its reason and
@@ -125,22 +132,25 @@ On a fresh machine with the tools below. Both commands install the Python packag
 
 ## Simulation cost
 
-A simulated microsecond of the whole converter costs 34 to 50 s of one core in the CI run of
-6a2f403, taken as the wall time of each run over its simulated time with up to eight runs (and
-at times two more runs outside CI) sharing the eight cores. Before the sense core's trim units
-became instances of their own (85 more devices in every converter run) and the overvoltage
-comparator and the pull-downs were added, the 25 us steady run at tt took 712 s with KLU, 28.5 s
-a microsecond (design notes).
+In the CI run of 5f28d1f a simulated microsecond of the whole converter took 41 to 69 s of wall
+time a run (the wall time of each run over its simulated time). The eight cores were shared
+beyond CI's own eight runs: three test-mode runs in its first 15 minutes, two start-up runs from
+6 minutes in to 89 and 96 minutes, and three converter runs of an experiment from 89 minutes on, so most runs had about
+0.6 to 0.8 of a core. The CI run used 587 minutes of CPU in all. In the CI run of the circuits of
+5fe5fe6, with at most two runs outside CI, a converter microsecond took 34 to 50 s. Before the
+sense core's trim units became instances of their own (85 more devices in every converter run)
+and the overvoltage comparator and the pull-downs were added, the 25 us steady run at tt took
+712 s with KLU, 28.5 s a microsecond (design notes).
 
-| Runs | Simulated, each | Wall time, each |
+| Runs | Simulated, each | Wall time, each (CI run of 5f28d1f) |
 |---|---|---|
-| steady state, 10 runs | 25 us | 15.6 to 20.9 min |
-| load step, 3 runs | 55.5 us | 35.7 to 39.3 min |
-| start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 64.3 min (tt, 106.8 us), 70.0 min (ss_cold, 114.8 us) and 66.3 min (ff_hot, 117.9 us) |
-| bias current | 15 us | 11.9 min |
+| steady state, 10 runs | 25 us, the first microsecond without switching | 21.4 to 28.0 min |
+| load step, 3 runs | 55.5 us | 44.9 to 50.6 min |
+| start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 74.7 min (tt, 103.0 us), 83.2 min (ss_cold, 114.1 us) and 76.2 min (ff_hot, 111.0 us) |
+| bias current | 15 us | 17.2 min |
 
 signoff runs the rows in the order of the limits file, so the three start-up runs begin only
-after the steady-state runs, about 22 minutes in, and the slowest of them sets the wall time.
-`make check` took 93 minutes on 8 cores, against the 45 minutes aimed at (review item
-D11, pending list). Every converter bench sets `minutes` with room for a slow corner on a loaded
-machine.
+after the steady-state runs, 30 minutes in here, and the slowest of them sets the wall time.
+`make check` took 114 minutes on the shared 8 cores, and 93 minutes for the circuits of 5fe5fe6
+with less sharing, against the 45 minutes aimed at (review item D11, pending list). Every
+converter bench sets `minutes` with room for a slow corner on a loaded machine.
