@@ -586,8 +586,9 @@ Converter testbenches
   37 mV a microsecond, so VOUT falls for about 18 us, to 3.164 V, before it turns (single load-step
   runs with the tap at 1.05 and 1.1 V, the same to 0.1 mV until then). In the CI run of 5f28d1f
   VOUT fell to 3.145 V at ff_hot, 3.178 V at tt and 3.193 V at ss_cold after that step. A larger tail raises the
-  gm and the crossover with it; a source that charges CCN while FB is well below VREF, the
-  counterpart of the fast sink, is not built.
+  gm and the crossover with it. A 5 uA source that charges CCN while FB is about 1 % below
+  VREF, the counterpart of the fast sink, made the undershoot shallower but left VOUT swinging
+  between the source and the sink (fourth vloop_ring attempt); it is not in the circuit.
 - At the end of the start-up the fast sink holds VOUT near its threshold (1.24 % high at ff_hot,
   3.336 V in a start-up run) while CCN falls, until the loop hands back and VOUT falls to 3.3 V on
   the zero's time constant. startup_drift depends on whether the last 10 us of the run fall

@@ -187,7 +187,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        resistor in the plant, with 60 pF and 1.5 pF
      - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
        printed by ``blk_error_amp``
-     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.687 % (CI run). In the CI run vloop_ring reads 0 to 1.93, steady_drift up to 6.83 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.42 mV at tt, 11.6 mV at ss_cold and 24.4 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Three attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
+     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.687 % (CI run). In the CI run vloop_ring reads 0 to 1.93, steady_drift up to 6.83 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.42 mV at tt, 11.6 mV at ss_cold and 24.4 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Four attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
    * - D11
      - CI took 87 to 101 of the 120 minutes that a landing allows
      - blocks every landing once the core is drawn

@@ -1,5 +1,5 @@
 steady_drift, attempt 2: bias settled before the first edge, and VC refitted
-===========================================================================
+============================================================================
 
 The first attempt left 13.3 mV at ss_cold, 10 mA, 5.90 mV at ff_hot, 2.4 V, 100 mA, 4.90 mV at
 ff_hot, 2.4 V, 10 mA and 3.13 mV at tt, 2.0 V, 10 mA. A 3 us run at tt, 2.0 V and 10 mA with the
