@@ -12,7 +12,8 @@ boost converter load steps from steady state
 .param iset={ilo}
 .param tclk0=0.201u
 .include benches/parts/steady_state.inc
-* VOUT at its target and the inductor at its estimated current, as in the steady-state testbench.
+* VOUT and the inductor at the start values of benches/parts/steady_state.inc for the first clock
+* edge at 0.2 us: they meet 3.3 V and the estimated valley there.
 .param vpre={vstart0}
 .param il0={istart0}
 .param tmax=0.5n

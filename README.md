@@ -59,18 +59,20 @@ current at 40 mV on both comparator inputs, so the command reaches the light-loa
 loop recovers from a load step on the 44 us time constant of its zero, longer than the 20
 cycles that the load-step testbench reads, so vloop_ring stays open. At ff_hot the 10 to 100 mA
 step is also slew-limited: VC has to rise about 0.57 V, and the error amplifier's 2 uA tail
-charges its 54 pF at about 37 mV/us, so VOUT falls for about 18 us (design notes).
+charges its 54 pF at about 37 mV/us, so VOUT falls for about 18 us, to 3.145 V (CI run of
+5f28d1f; design notes).
 
 The steady runs hold the clock low for the first microsecond, while the controller's bias
 settles, and start the inductor and VOUT where that wait leaves them at the estimated valley and
-at 3.3 V. Their VC preset is one fit over the three corners, 31 mV off at its worst point, and at
-ff_hot, 2.4 V and 10 mA that is enough to leave VOUT rising through the run (steady_drift).
+at 3.3 V. Their VC preset is one fit over the three corners, 31 mV off at its worst point (single steady
+runs on the tree of 5f28d1f, design notes), and at ff_hot, 2.4 V and 10 mA that is enough to
+leave VOUT rising through the run (steady_drift, 6.83 mV in the CI run of 5f28d1f).
 
 Blanking ends 50 to 60 ns after the low-side gate rises, longer than the 40 ns of the plan,
 because at ss_cold the replica rings for about 40 ns after turn-on. The slope compensation is
 0.35 to 0.56 V/us, because at 1.6 V and 100 mA the losses stretch the duty to about 0.68. With
 that ramp VC needs about 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp of VC sits at 1.05
-to 1.07 V (`blk_error_amp`), one ladder tap of 1.1 V.
+to 1.07 V (`blk_error_amp` on the tree of 5f28d1f), one ladder tap of 1.1 V.
 
 An overvoltage comparator in the error amplifier ends the on-time and holds the switch off once
 FB is about 5 % above VREF, in every mode, and every logic pin is pulled down inside the macro.
