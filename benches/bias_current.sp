@@ -10,6 +10,7 @@ controller bias current at the 2.0 V, 50 mA operating point
 .param iload=0.05
 .param iset={iload}
 .param tclk0=0.201u
+.param vout0=3.3
 .include benches/parts/steady_state.inc
 .param vpre={vout0}
 * the inductor starts at 0 A, with the PMOS switch off

@@ -11,6 +11,7 @@ boost converter load steps from steady state
 .param tlarge=4u tdown=25u tsmall=35u tstop=55.5u
 .param iset={ilo}
 .param tclk0=0.201u
+.param vout0=3.3
 .include benches/parts/steady_state.inc
 * VOUT and the inductor at the start values of benches/parts/steady_state.inc for the first clock
 * edge at 0.2 us: they meet 3.3 V and the estimated valley there.

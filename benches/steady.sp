@@ -13,6 +13,7 @@ boost converter in steady state from initial conditions
 * with the first edge at 0.2 us the first two inductor peaks were 40 to 60 % high and VOUT rose
 * 20 mV in 3 us at tt, 2.0 V and 10 mA.
 .param tclk0=1.001u
+.param vout0=3.3
 .include benches/parts/steady_state.inc
 * The inductor starts at the current that meets the valley at the first edge, with the PMOS switch
 * on, and VOUT below its target by the charge that it takes until then. A VOUT preset above the
@@ -22,33 +23,5 @@ boost converter in steady state from initial conditions
 .param il0={istart0}
 .param tstop=25u
 
-.include circuits/boost.sp
-.include benches/parts/converter.inc
-
-Vload vout nload 0
-Iload nload 0 {iload}
-Ven en_src 0 {dvdd}
-Ren en_src en 1k
-Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1 tg0 test atest boost
-
-* switch and loop states of the regulating converter
-.include benches/parts/regulating.inc
-
-.param tmax=0.5n
-.tran 0.05n {tstop} 0 {tmax} uic
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk_src) v(vout) i(lbench) v(vin) i(vvin) i(vload) v(xdut.xcore.vc)
-run
-let clk = v(clk_src)
-let vo = v(vout)
-let il = i(lbench)
-let vi = v(vin)
-let ii = -i(vvin)
-let io = i(vload)
-let vc = v(xdut.xcore.vc)
-wrdata steady.dat clk vo il vi ii io vc
-.endc
+.include benches/parts/steady_run.inc
 .end

@@ -9,6 +9,7 @@ converter with TEST high: trim mode with EN low, normal operation with EN high, 
 .param iload=0.1
 .param iset={iload}
 .param tclk0=0.201u
+.param vout0=3.3
 .include benches/parts/steady_state.inc
 .param vpre={vout0}
 * the inductor starts at 0 A, with the PMOS switch off

@@ -79,73 +79,19 @@ XMCL2 B2 B2 TAIL AGND sg13_hv_nmos w=1u l=4u
 * XRREF, a like resistor, so the step keeps only the ratio of the rppd
 * resistors and VDDC. The diode runs at 4 uA a square, where the PMOS VSG has
 * no temperature slope.
-* Every unit is an instance of its own, so each draws its own mismatch. The
-* 32-unit devices are one instance of 32 unit fingers.
+* Each bit, and each 32-unit device, is one instance of its unit fingers
+* (0.5 um by 16 um each), so the converter evaluates one device a bit. The kit
+* scales delvto and factuo with a device's whole area, so a bit of n fingers
+* draws those of n units together; its 3 nm width and length draws act once on
+* the whole bit.
 XMRP REF REF VDDC VDDC sg13_hv_pmos w=16u l=16u ng=32
 XRREF REF AGND AGND rppd w=0.5u l=1060u b=0
-XMU0_0 OD0 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU1_0 OD1 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU1_1 OD1 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU2_0 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU2_1 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU2_2 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU2_3 OD2 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_0 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_1 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_2 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_3 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_4 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_5 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_6 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU3_7 OD3 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_0 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_1 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_2 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_3 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_4 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_5 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_6 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_7 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_8 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_9 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_10 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_11 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_12 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_13 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_14 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU4_15 OD4 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_0 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_1 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_2 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_3 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_4 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_5 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_6 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_7 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_8 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_9 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_10 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_11 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_12 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_13 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_14 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_15 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_16 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_17 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_18 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_19 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_20 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_21 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_22 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_23 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_24 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_25 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_26 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_27 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_28 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_29 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_30 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
-XMU5_31 OD5 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU0 OD0 REF VDDC VDDC sg13_hv_pmos w=0.5u l=16u
+XMU1 OD1 REF VDDC VDDC sg13_hv_pmos w=1u l=16u ng=2
+XMU2 OD2 REF VDDC VDDC sg13_hv_pmos w=2u l=16u ng=4
+XMU3 OD3 REF VDDC VDDC sg13_hv_pmos w=4u l=16u ng=8
+XMU4 OD4 REF VDDC VDDC sg13_hv_pmos w=8u l=16u ng=16
+XMU5 OD5 REF VDDC VDDC sg13_hv_pmos w=16u l=16u ng=32
 * The drains of an off bit float up to VDDC and empty into D when the bit
 * turns on, so a code change kicks the input once. The codes are static in use.
 XMS0 OD0 TOS0 D AGND sg13_hv_nmos w=1u l=0.6u
@@ -186,6 +132,15 @@ XRK KA AGND AGND rppd w=1u l=57u b=0
 * gains little range and lowers VG at 3.3 V, which costs amplifier gain hot.
 XMC PG VG SD AGND sg13_hv_nmos w=120u l=0.6u ng=12
 
+* cascode floor
+* XMVF holds the compensation node, and VG with it, where XMC carries about 6 uA at SD = 0 V, so
+* VG need not climb from F once a negative inductor current turns positive. XMVR and XMVS copy
+* XMC and XMVF at 1.25 uA. A clamp on VG itself left the trim testbench's operating point singular.
+XMVI VS PB VDDC VDDC sg13_hv_pmos w=0.5u l=2u
+XMVS VS VS VR AGND sg13_hv_nmos w=2u l=0.6u
+XMVR VR VR AGND AGND sg13_hv_nmos w=24u l=0.6u ng=4
+XMVF VDDC VS VZ AGND sg13_hv_nmos w=2u l=0.6u
+
 * cascoded mirror
 * The cascode gates sit at a fixed bias CB, so the two mirror devices see the
 * same Vds, about 0.3 V, whatever the signal. Every mirror and gain-trim finger
@@ -202,39 +157,14 @@ XRC VDDC CS AGND rppd w=0.5u l=231u b=0
 XMB8 CB IBSNS AGND AGND sg13_hv_nmos w=2u l=2u
 
 * gain trim
-* 0.4 % units of the output device in the input leg. A unit is in while its
-* bit is low, so a higher code gives a higher gain.
-XMG0_0 TR0 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG1_0 TR1 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG1_1 TR1 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG2_0 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG2_1 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG2_2 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG2_3 TR2 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_0 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_1 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_2 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_3 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_4 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_5 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_6 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG3_7 TR3 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_0 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_1 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_2 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_3 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_4 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_5 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_6 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_7 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_8 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_9 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_10 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_11 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_12 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_13 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_14 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
-XMG4_15 TR4 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+* 0.4 % units of the output device in the input leg, one instance of 1.47 um
+* fingers a bit, as in the offset trim. A unit is in while its bit is low, so
+* a higher code gives a higher gain.
+XMG0 TR0 PG VDDC VDDC sg13_hv_pmos w=1.47u l=1u
+XMG1 TR1 PG VDDC VDDC sg13_hv_pmos w=2.94u l=1u ng=2
+XMG2 TR2 PG VDDC VDDC sg13_hv_pmos w=5.88u l=1u ng=4
+XMG3 TR3 PG VDDC VDDC sg13_hv_pmos w=11.76u l=1u ng=8
+XMG4 TR4 PG VDDC VDDC sg13_hv_pmos w=23.52u l=1u ng=16
 * 2 um of switch a unit, so every unit loses the same drop
 XMH0 MX TGN0 TR0 VDDC sg13_hv_pmos w=2u l=0.5u
 XMH1 MX TGN1 TR1 VDDC sg13_hv_pmos w=4u l=0.5u

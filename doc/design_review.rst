@@ -2,9 +2,10 @@ Design review
 =============
 
 The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3 of its second
-reading), in the first cut of the circuit (D1 to D7) and in the corners work (D8 to D12), with
-the fix that the design now carries and the run or test that covers it. Status gives the latest
-figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 5f28d1f.
+reading), in the first cut of the circuit (D1 to D7), in the corners work (D8 to D12) and at the
+crossed corners (X1), with the fix that the design now carries and the run or test that covers
+it. Status gives the latest figure and the run that made it. "CI run" means ``.ci/run`` in a
+fresh clone of 5b967bb.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - soft-start preset to FB at EN, anti-windup of the compensation capacitor, fast sink when FB
        is 1 % high
      - startup row with vout_peak_v printed (under 3.5 V)
-     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.329 V at ss_cold, 3.336 V at tt and 3.346 V at ff_hot (CI run, under 3.5 V).
+     - Built. The error-amplifier block run gives a soft-start of 12.5 to 16.0 mV/us and a fast-sink threshold of 0.90 to 1.23 %. A soft-start hold now takes half the clamp current from the soft-start node, but the soft-start still runs 50 to 340 mV ahead of FB while VC sits on a clamp (design notes). vout_peak_v is 3.330 V at ss_cold, 3.336 V at tt and 3.347 V at ff_hot (CI run, under 3.5 V).
    * - R3
      - Sense path out of range while VDDC equals VIN, so the clamp stops limiting
      - margin
@@ -42,26 +43,26 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - can block gain_error
      - tester holds VOUT at 3.3 V and ATEST at 0.3 V in trim mode, cascoded mirror output
      - gain_error row (trim in TEST, measurement switching)
-     - Built. The trim procedure trims in TEST at 27 C and 2.0 V and prints the TEST reading against the switching reading 150 ns after turn-on at 27 C (test_to_switching_pct): -0.023 to 0.202 % at tt, 0.036 to 0.321 % at ss and -0.022 to 0.093 % at ff over 8 samples each (CI run), so one ss sample (3 of 8) is over the 0.3 % wanted (pending list).
+     - Built. The trim procedure trims in TEST at 27 C and 2.0 V and prints the TEST reading against the switching reading 150 ns after turn-on at 27 C (test_to_switching_pct): -0.032 to 0.173 % at tt, -0.037 to 0.278 % at ss and -0.024 to 0.078 % at ff over 8 samples each (CI run), within the 0.3 % wanted.
    * - R5
      - Offset share of the gain budget assumed the largest Ron
      - margin
      - switch sized for Ron of at least 0.2 Ohm at every corner, residual offset 0.3 mV
      - gain_error row at ss_cold and ff_hot with mismatch samples
-     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim gives at most 0.482 % gain error after trim over 24 samples (CI run).
+     - Built. Switch Ron 0.225 to 0.357 Ohm over corners (sense block run). sense_trim gives at most 0.683 % gain error after trim over 24 samples (CI run).
    * - R6
      - Keep-alive sink cannot flow and the loop saturates in each off-time
      - margin
      - off-time input bias near 0.15 V, sink off in the on-time, DC gain of 85 dB or more
      - gain_error row at 150 ns; recover_ns of the sense_trim bench (10 mA case)
-     - Partly met. The replica recovers within 5 % before turn-off in the 10 mA valley case of sense_trim in 8 of 8 samples at tt and ff_hot and in 5 of 8 at ss_cold, 237 to 288 ns after turn-on (CI run). At ss_cold the loop trails the ramp by 4.2 to 5.6 mA at turn-off, set by the amplifier's gm over the capacitance at VG (design notes, pending list). The amplifier DC gain is 105.8 to 117.6 dB (``sense_loop``, CI run).
+     - Partly met. In the 10 mA valley case of sense_trim the replica recovers within 5 % before turn-off in 22 of 24 samples, 62 to 266 ns after the current crosses zero, since the floor XMVF holds the compensation node while the current is negative (X1), but not in ss_cold samples 2 and 5 (CI run, pending list). That floor still conducts at the node's working level (a few nA by estimate, not measured), so the amplifier's gain at 10 Hz and 200 mA is 70.3, 70.9 and 68.5 dB at tt, ss_cold and ff_hot (``sense_loop``, CI run), under the 85 dB of the fix (pending list); 114.7 dB at tt without the floor (``sense_loop`` on the tree of 702f6a9). gain_error holds.
    * - R7
      - Slope current missing from the bias budget; clock-reset ramp drops cycles at light load
      - can block bias_current
      - slope subtracted from the command through a resistor, ramp reset at turn-off, bias
        measured clocked at D = 0.42
      - bias_current row; vout_10ma row at every corner
-     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 5fe5fe6). bias_current reads 292.2 uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
+     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 5fe5fe6). bias_current reads 293.7 uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
    * - R8
      - Power-up can leave TEST asserted and short the cell through the inductor
      - can destroy the part
@@ -74,7 +75,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 41 to 69 s of wall time per simulated microsecond of the converter with the cores shared by runs outside CI (34 to 50 s for the circuits of 5fe5fe6 with less sharing), and the CI run took 114 minutes on 8 cores, over the 45 minutes aimed at (README, review item D11).
+     - Measured: 62 to 83 s of wall time per simulated microsecond of the converter, each run on a core of its own, and the CI run took 126 minutes on 8 cores, over the 75 minutes aimed at and the 120 at which a landing is refused (README, review item D11).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -96,7 +97,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - steady and start-up runs must show a cycle-averaged drift under 3 mV over their last 10 us;
        the 10 mA steady run is 60 us long
      - steady_drift and startup_drift rows
-     - Built: steady_drift and startup_drift rows. The steady runs are 25 us long at both loads, from initial conditions computed in the deck, as review item D11 asks. steady_drift is open: 6.83 mV in the 10 mA run at ff_hot while VOUT climbs, 0.29 to 2.44 mV at the other five points. startup_drift is open: 24.4 mV at ff_hot, 11.6 mV at ss_cold and 3.42 mV at tt, where the last 10 us fall inside the loop's hand-back after the fast sink (CI run).
+     - Built: steady_drift and startup_drift rows. The steady runs are 25 us long at both loads, from initial conditions computed in the deck, as review item D11 asks. steady_drift is met: 0.34 to 2.59 mV at the six points (CI run). startup_drift is open: 17.4 mV at ff_hot, 9.43 mV at ss_cold and 3.89 mV at tt, where the last 10 us fall inside the loop's hand-back after the fast sink (CI run).
    * - C3
      - The fast VC sink clips the overshoot after a 10 to 100 mA step, so a poorly damped loop can
        still pass vloop_ring
@@ -136,14 +137,14 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - evidence
      - one die stepped through 200, 300 and 400 mA with the trim procedure in one session
      - gain_error row
-     - Met. sense_trim is the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 0.482 % (ss_cold, sample 4 of 8), 0.386 % at ff_hot and 0.271 % at tt, with every sample finished (CI run).
+     - Met. sense_trim is the trim procedure on one die (sense_core, lsw, psw and the bias block): both codes from 200 and 400 mA in TEST at 27 C and 2.0 V, then 200, 300 and 400 mA switching at the corner, in one ngspice session. The worst gain error after trim is 0.683 % (ss_cold, sample 4 of 8), 0.444 % at ff_hot and 0.398 % at tt, with every sample finished (CI run).
    * - D5
      - Sense-loop phase margin of 57 degrees at ff_hot leaves nothing for the wiring of the
        drawn core (54.8 degrees with 50 fF on five nodes)
      - blocks sense_pm on the extracted core
      - at least 65 degrees on the schematic at every corner
      - sense_pm row
-     - Met on the schematic. sense_loop gives 77.9 and 70.3 degrees at tt, 80.0 and 70.8 at ss_cold and 74.7 and 67.3 at ff_hot at 200 and 400 mA (CI run).
+     - Met on the schematic. sense_loop gives 78.0 and 70.4 degrees at tt, 80.1 and 70.9 at ss_cold and 74.8 and 67.5 at ff_hot at 200 and 400 mA (CI run).
    * - D6
      - TEST mode has no current limit: with TEST and EN high at 2.4 V the switch stays on and
        about 1.9 A flows through the bench inductor
@@ -158,7 +159,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.687 % at ss_cold, 0.267 % at tt and 0.637 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp needs VC near 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp tap of VC moved to 1.1 V (1.05 to 1.07 V of VC, ``blk_error_amp``); VOUT there is still low in the steady and load-step runs (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (90.9 % at tt, 2.0 V, 50 mA). The replica still stays cut off until about 55 to 70 mA after a negative valley at ss_cold (sense_trim prints recovered = 0 there), and vout_10ma is open at ff_hot for another reason: the command cannot fall below about 0.1 A.
+     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.686 % at ss_cold, 0.267 % at tt and 0.637 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp needs VC near 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp tap of VC moved to 1.1 V (1.05 to 1.07 V of VC, ``blk_error_amp``); VOUT there is still low in the steady and load-step runs (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (90.9 % at tt, 2.0 V, 50 mA). After a negative valley the replica reads again before turn-off in every sample (X1).
    * - D8
      - Nothing limits VOUT when the loop is not in charge: with EN low and TEST high at 2.4 V
        and VOUT not held, trim mode pumps VOUT toward 14 V; EN and TEST have no pull-down
@@ -178,7 +179,7 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        instances, a 0.4 % gain step, at most 3 % after trim on the schematic
      - gain_error after trim at every corner with 8 samples; single-code steps and the TEST
        reading against the switching reading printed by sense_trim
-     - Met on the schematic. In the CI run gain_error after trim is at most 0.482 % (ss_cold, sample 4 of 8), 0.386 % at ff_hot and 0.271 % at tt, and the single-code steps on each die are 0.248 to 0.263 mV and 0.378 to 0.408 %, with offset codes 26 to 39 and gain codes 10 to 19. Over codes 0 to 31 the gain step is 0.376 to 0.427 % (``blk_sense_steps``), and the mirror legs sit at 0.284 to 0.350 V with 1.8 to 2.5 mV between them (``blk_sense_amp``, tree of 5d1181a).
+     - Met on the schematic. In the CI run gain_error after trim is at most 0.683 % (ss_cold, sample 4 of 8), 0.444 % at ff_hot and 0.398 % at tt, and the single-code steps on each die are 0.247 to 0.266 mV and 0.334 to 0.436 %, with offset codes 26 to 39 and gain codes 12 to 18. Over codes 0 to 31 the gain step is 0.376 to 0.427 % (``blk_sense_steps``), and the mirror legs sit at 0.284 to 0.350 V with 1.8 to 2.5 mV between them (``blk_sense_amp``, tree of 5d1181a).
    * - D10
      - The voltage loop crosses over at 19 to 20 kHz, and its rhigh zero resistor against a
        bias-set gm spreads crossover from 14 to 28 kHz over the corners
@@ -187,14 +188,14 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
        resistor in the plant, with 60 pF and 1.5 pF
      - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
        printed by ``blk_error_amp``
-     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.687 % (CI run). In the CI run vloop_ring reads 0 to 1.93, steady_drift up to 6.83 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.42 mV at tt, 11.6 mV at ss_cold and 24.4 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Four attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
+     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.686 % (CI run). In the CI run vloop_ring reads 0 to 1.94, steady_drift up to 2.59 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.89 mV at tt, 9.43 mV at ss_cold and 17.4 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Four attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
    * - D11
      - CI took 87 to 101 of the 120 minutes that a landing allows
      - blocks every landing once the core is drawn
      - steady runs of 25 us, load steps of 55.5 us, a start-up run that stops once VOUT has held
        the band for 25 us, KLU in the converter testbenches
      - the CI wall time that ``.ci/run`` prints; the CPU time of each converter run in the README
-     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). The CI run took 114 minutes on 8 cores that up to five runs outside CI shared (93 minutes for the circuits of 5fe5fe6 with less sharing), over the 45 minutes, and its start-up runs took 75 to 83 minutes from 30 minutes in (README, pending list).
+     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). Each trim bit is one device of its unit fingers, 83 devices fewer. The CI run took 126 minutes on 8 cores with nothing else running, over the 75 minutes and the 120 at which a landing is refused: its start-up at ss_cold ran 114 us at 66 s of wall time a microsecond. A 1 ns step limit stopped at the comparator's trip, and 0.75 ns saved 11 % (README, design notes, pending list).
    * - D12
      - The command cannot fall below about 0.1 A, because the ramp's NMOS sinks hold VCMD at
        0.1 V or more, while 10 mA at 2.4 V needs a peak near 80 mA
@@ -202,4 +203,11 @@ figure and the run that made it. "CI run" means ``.ci/run`` in a fresh clone of 
      - 40 uA from the comparator bias into the 1 kOhm sense resistor puts zero current at
        40 mV on VSENSE, and the clamp taps of VC sit one ladder unit higher
      - vout_10ma and steady_drift at every corner; the startup row holds the band to the end
-     - Met. In the CI run vout_10ma reads 0.676 % at ff_hot, 2.4 V, 0.143 % at ss_cold and 0.201 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.29 mV at ss_cold, 1.13 mV at tt and 6.83 mV at ff_hot, where the fitted VC preset is about 40 mV high and the 25 us run has not settled (pending list). Two attempts are recorded for vout_10ma.
+     - Met. In the CI run vout_10ma reads 0.308 % at ff_hot, 2.4 V, 0.131 % at ss_cold and 0.239 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.34 mV at ss_cold, 1.52 mV at tt and 2.59 mV at ff_hot (CI run). Two attempts are recorded for vout_10ma.
+   * - X1
+     - ss, -40 C, 2.4 V, 10 mA: the replica stays blind 150 ns after a negative valley, so VOUT
+       stays at +3 %
+     - margin
+     - floor on the sense compensation node (XMVF)
+     - vout_10ma_edge
+     - Met: VOUT comes back 76.4 mV from 3.399 V, to 3.305 V (CI run)

@@ -12,6 +12,8 @@ from kolsense import measure
 
 VOUT_TARGET = 3.3
 CYCLES = 10
+# cycles averaged at each end of the run that starts at the edge of the band
+EDGE_CYCLES = 5
 # the testbench's output capacitor
 C_OUT = 4.7e-6
 
@@ -33,6 +35,24 @@ def steady(folder):
         "il_peak_a": measure.cycle_peaks(time, data["il"], cycles).max(),
         "efficiency_pct": measure.efficiency_pct(time, data["vi"], data["ii"], data["vo"], data["io"], cycles,
                                                  C_OUT),
+    }
+
+
+def steady_edge(folder):
+    """From the upper edge of the band: how far VOUT's cycle mean comes back, first cycles to last."""
+    data = measure.read_wrdata(os.path.join(folder, "steady.dat"), ["clk", "vo", "il", "vc"])
+    time = data["time"]
+    edges = measure.rising_edges(time, data["clk"], data["clk"].max() / 2)
+    cycles = list(zip(edges[:-1], edges[1:]))
+    if len(cycles) < 2 * EDGE_CYCLES:
+        raise measure.MeasureError(f"only {len(cycles)} whole cycles, {2 * EDGE_CYCLES} needed")
+    first = measure.cycle_means(time, data["vo"], cycles[:EDGE_CYCLES]).mean()
+    last = measure.cycle_means(time, data["vo"], cycles[-EDGE_CYCLES:]).mean()
+    return {
+        "vout_return_mv": 1e3 * (first - last),
+        "vout_end_pct": 100 * (last - VOUT_TARGET) / VOUT_TARGET,
+        "il_peak_a": measure.cycle_peaks(time, data["il"], cycles[-EDGE_CYCLES:]).max(),
+        "vc_end_v": measure.cycle_means(time, data["vc"], cycles[-EDGE_CYCLES:]).mean(),
     }
 
 
@@ -101,7 +121,7 @@ def bias_current(folder):
     return {"supply_ua": 1e6 * (supply - 2 * sensed), "sensed_ua": 1e6 * sensed}
 
 
-BENCHES = {"steady": steady, "startup": startup, "load_step": load_step, "bias_current": bias_current}
+BENCHES = {"steady": steady, "steady_edge": steady_edge, "startup": startup, "load_step": load_step, "bias_current": bias_current}
 
 
 def format_figures(figures):

@@ -247,6 +247,50 @@ def test_post_steady_end_to_end(tmp_path, monkeypatch, capsys):
     assert float(printed["il_peak_a"]) == pytest.approx(0.3, rel=1e-3)
 
 
+def write_steady_edge(folder, vout, columns=("clk", "vo", "il", "vc"), cycles=20):
+    time = grid(cycles)
+    waves = {
+        "clk": clock(time),
+        "vo": vout(time) + 0.01 * np.sin(2 * np.pi * time / PERIOD),
+        "il": 0.01 + 0.09 * np.sin(2 * np.pi * (time - 0.1e-6) / PERIOD),
+        "vc": np.full_like(time, 0.011),
+    }
+    table = np.column_stack([time, *(waves[name] for name in columns)])
+    np.savetxt(folder / "steady.dat", table, header=" ".join(["time", *columns]), comments="")
+
+
+def falling(time):
+    # 3.399 V falling at 5 mV/us for 10 us, then held at 3.349 V
+    return 3.399 - 5e3 * np.minimum(time, 10e-6)
+
+
+def rising(time):
+    return 3.399 + 1e2 * time
+
+
+@pytest.mark.parametrize("vout, return_mv, end_pct", [(falling, 37.0, 1.485), (rising, -1.4, 3.050)])
+def test_post_steady_edge_return_and_sign(tmp_path, monkeypatch, capsys, vout, return_mv, end_pct):
+    # The first five whole cycles centre on 2.6 us and the last five on 16.6 us: 3.386 V against
+    # 3.349 V falling, and 14 us apart at 0.1 mV/us rising.
+    write_steady_edge(tmp_path, vout)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "steady_edge"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vout_return_mv"]) == pytest.approx(return_mv, rel=2e-2)
+    assert float(printed["vout_end_pct"]) == pytest.approx(end_pct, rel=2e-3)
+    assert float(printed["vc_end_v"]) == pytest.approx(0.011, rel=1e-3)
+    assert float(printed["il_peak_a"]) == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("columns, cycles, message", [(("clk", "vo", "il"), 20, "missing columns"),
+                                                      (("clk", "vo", "il", "vc"), 10, "whole cycles")])
+def test_post_steady_edge_refuses(tmp_path, monkeypatch, capsys, columns, cycles, message):
+    write_steady_edge(tmp_path, falling, columns=columns, cycles=cycles)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "steady_edge"]) == 1
+    assert message in capsys.readouterr().err
+
+
 # load steps
 
 def load_profile(time):

@@ -1,8 +1,8 @@
 * Steady state of the converter at the load iset, estimated from VIN, for the initial conditions of
-* the runs that start in regulation. The deck defines iset and the first clock edge tclk0 before it
-* includes this file.
+* the runs that start in regulation. The deck defines the load iset, the output vout0 and the first
+* clock edge tclk0 before it includes this file.
 
-.param vout0=3.3 eff0=0.9
+.param eff0=0.9
 .param duty0={1 - vdd*eff0/vout0}
 .param iavg0={vout0*iset/(vdd*eff0)}
 .param ripple0={vdd*duty0*1u/4.7u}
