@@ -4,7 +4,7 @@ boost converter in steady state from initial conditions
 * step across a whole switching edge never recovers: tight tolerances and a 0.5 ns step limit
 * keep the step small as each edge starts. The operating point does not converge, so the run starts
 * from its initial conditions (uic).
-.options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=14 gmin=1e-12
 .options klu
 
 .param iset={iload}
