@@ -15,7 +15,7 @@ controller bias current at the 2.0 V, 50 mA operating point
 .param vpre={vout0}
 * the inductor starts at 0 A, with the PMOS switch off
 .param il0=0
-.param tmax=1n
+.param tmax=0.5n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc

@@ -17,7 +17,7 @@ boost converter load steps from steady state
 * edge at 0.2 us: they meet 3.3 V and the estimated valley there.
 .param vpre={vstart0}
 .param il0={istart0}
-.param tmax=1n
+.param tmax=0.5n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc

@@ -8,7 +8,7 @@ boost converter start-up from enable
 .param vpre={vdd - 0.45}
 .param il0=0
 .param tclk0=0.201u
-.param tmax=1n
+.param tmax=0.5n
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc

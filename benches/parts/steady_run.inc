@@ -13,7 +13,7 @@ Xdut vin lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 
 * switch and loop states of the regulating converter
 .include benches/parts/regulating.inc
 
-.param tmax=1n
+.param tmax=0.5n
 .tran 0.05n {tstop} 0 {tmax} uic
 
 .control
