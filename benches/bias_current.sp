@@ -5,7 +5,7 @@ controller bias current at the 2.0 V, 50 mA operating point
 * be taken out. Selector and divider currents are metered and added. The selector's VOUT input
 * rises with the controller source, because a selector whose VDDC starts at 0 V against a preset
 * VOUT stops the run at its first step.
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=14 gmin=1e-12
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
 .param iload=0.05
 .param iset={iload}

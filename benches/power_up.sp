@@ -4,7 +4,8 @@ Power-up with DVDD absent
 * and OV low through 10 kOhm as the worst case for the latch and the overvoltage stop. The cell
 * current is taken once the output capacitor has charged.
 
-* Settings for the converter runs, as in the steady-state testbench.
+* Settings of the converter runs at reltol 1e-4, with which this testbench has run; the
+* sign-off testbenches use reltol 3e-4.
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
 VVIN VIN 0 pwl(0 0 0.5u {vdd})

@@ -1,6 +1,7 @@
 converter with TEST high: trim mode with EN low, normal operation with EN high, then trim mode with VOUT free
 
-* Settings for the converter runs, as in the steady-state testbench.
+* Settings of the converter runs at reltol 1e-4, with which this testbench has run; the
+* sign-off testbenches use reltol 3e-4.
 .options method=trap maxord=2 reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 
 * The first two cases start from the steady state at 100 mA, VOUT at 3.3 V as the tester holds it
