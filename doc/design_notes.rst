@@ -113,12 +113,14 @@ Sense path
   length draws act once on the whole bit, which for the 32-unit bit is 0.02 % of its current
   against about 0.1 % for 32 separate units. sense_offset at tt, nominal, read 0.0066 mV against
   0.0065 mV before, and sense_trim's valley case at ss_cold 99.6 ns both ways (single runs). The
-  CI run of 5b967bb took 126 minutes against 182 for 8ab78a9, part of it from the machine,
-  whose time a point was about 12 % shorter than in that CI run (24.5 against 27.7 ms, single
-  steady runs at tt, 2.0 V, 10 mA, the same circuit without the merge). Fewer draws also move the random
-  stream, so its trim samples are other dies: in ss_cold samples 2 and 5 the replica has not come
-  within 5 % of the current by the end of the valley case, 288 ns after the zero crossing, where
-  all 24 samples of the CI run of 8ab78a9 recovered within 258 ns. Not mended yet (pending list).
+  CI run of the circuits of eb41edc at reltol 1e-4 took 126 minutes against 182 for the first CI
+  run with the floor XMVF (each trim unit then a device of its own; below, the first XMVF CI
+  run), part of it from the machine, whose time a point was about 12 % shorter than in that CI
+  run (24.5 against 27.7 ms, single steady runs at tt, 2.0 V, 10 mA, the same circuit without the
+  merge). Fewer draws also move the random stream, so its trim samples are other dies: in ss_cold
+  samples 2 and 5 the replica has not come within 5 % of the current by the end of the valley
+  case, 288 ns after the zero crossing, where all 24 samples of the first XMVF CI run recovered
+  within 258 ns. Not mended yet (pending list).
 - The mirror's cascodes took their bias from the signal current through XRM, so the mirror
   devices took their Vds from the signal (0.156 V at tt and 200 mA, 0.255 V at 400 mA) and the
   legs differed by 6.8 to 7.3 mV, at 0.1 % of gain a mV. The
@@ -267,13 +269,13 @@ Sense path
   252 ns before, and the trimmed gain error moves by at most 0.04 % (single sense_trim runs
   with and without the floor). The floor on VG itself behaved the same in the converter, but it
   left the operating point of the trim testbench's valley case singular at tt and ff_hot.
-- The floor costs DC gain. At 200 mA the compensation node sits only about 0.2 V above the
-  floor (0.796 V against VS at 1.384 V at tt, printed from the operating point of the CI run's
+- The floor costs DC gain. At 200 mA the compensation node sits only about 0.2 V above the floor
+  (0.796 V against VS at 1.384 V at tt, printed from the operating point of the CI run's
   ``sense_loop`` deck), so XMVF's gate-source voltage is about 0.2 V under that of its 1.25 uA
   replica and it still conducts there (a few nA by that estimate, not measured), and the
-  amplifier's gain at 10 Hz fell from 114.7 dB (tree of 702f6a9) to 70.3 dB at tt, and 70.9
-  and 68.5 dB at ss_cold and ff_hot (CI run of 8ab78a9), under the 85 dB of review item R6. The phase margin and the trimmed gain error hold. Not
-  mended yet (pending list).
+  amplifier's gain at 10 Hz fell from 114.7 dB (tree of 702f6a9) to 68.5 dB at tt, and 70.9 and
+  70.3 dB at ss_cold and ff_hot (CI run of ea56f55), under the 85 dB of review item R6. The phase
+  margin and the trimmed gain error hold. Not mended yet (pending list).
 
 Power stage, timing and selector
 --------------------------------
@@ -610,14 +612,14 @@ Converter testbenches
   below 3.3 V by the charge that it takes meanwhile. At tt, 2.0 V and 10 mA the drift fell from
   3.13 to 0.63 mV, and at ss_cold, 1.6 V and 10 mA the fast sink no longer fired.
 - With that start, the fitted VC was 60 to 100 mV high at 10 mA at every corner, and 70 mV low at
-  ff_hot, 2.4 V and 100 mA: the ramp's slope and the comparator's offset move the VC that a
-  peak current needs by about 0.1 V between ss_cold and ff_hot, and no deck parameter tells the
+  ff_hot, 2.4 V and 100 mA: the ramp's slope and the comparator's offset move the VC that a peak
+  current needs by about 0.1 V between ss_cold and ff_hot, and no deck parameter tells the
   corner. VC is refitted over the five points that settled (2.09 V/A, 0.575 V per unit of duty,
-  less 0.264 V; worst point 31 mV off). Single runs then read 0.29 to 2.44 mV of drift at five
-  of the six points of the row, and 6.83 mV at ff_hot, 2.4 V and 10 mA, where 40 mV of VC is only
-  about 14 mA of peak current and VC falls about 1.5 mV a microsecond (second steady_drift attempt).
-  The CI run of 5f28d1f read the same six figures. With the floor in the sense core (Sense path)
-  the CI run of 8ab78a9 reads 0.34 to 2.59 mV at the six points.
+  less 0.264 V; worst point 31 mV off). Single runs then read 0.29 to 2.44 mV of drift at five of
+  the six points of the row, and 6.83 mV at ff_hot, 2.4 V and 10 mA, where 40 mV of VC is only
+  about 14 mA of peak current and VC falls about 1.5 mV a microsecond (second steady_drift
+  attempt). The CI run of 5f28d1f read the same six figures. With the floor in the sense core
+  (Sense path) the first XMVF CI run read 0.34 to 2.59 mV at the six points.
 - The load step at ff_hot, 1.6 V, 10 to 100 mA is slew-limited: VC must rise from about 0.3 to
   0.87 V, and the error amplifier gives at most its 2 uA tail into the 54 to 60 pF of XCC, 33 to
   37 mV a microsecond, so VOUT falls for about 18 us, to 3.164 V, before it turns (single load-step
@@ -630,38 +632,58 @@ Converter testbenches
   3.336 V in a start-up run) while CCN falls, until the loop hands back and VOUT falls to 3.3 V on
   the zero's time constant. startup_drift depends on whether the last 10 us of the run fall
   before or inside that hand-back (second startup_drift attempt).
-- CI on the tree of 8ab78a9 did not finish within the 120 minutes at which a landing is refused.
-  In the CI run of that tree each converter run took 89 to 107 s of wall time a simulated
-  microsecond on a core of its own, two to three times what earlier runs took on a machine of
-  the same kind: the 114 us start-up at ss_cold took 174 minutes and the whole run 182, and a
-  3 us steady run at tt, 2.0 V and 100 mA (the first microsecond without switching) took 286 s
-  alone and 9,351 time points. Looser settings were tried on that 3 us run and on the 25 us
-  run at ss_cold, 1.6 V and 100 mA, one ngspice a run, seven side by side. With the deck's
-  tolerances a 1 or 2 ns step limit saved 17 and 23 % over 5 us at tt, and 2 ns stopped with
-  'timestep too small' at 5.06 us at ss_cold; 5 ns stopped at 3.0 us at tt. With the 0.5 ns
-  limit, gear at reltol 1e-3, trap at 3e-4, chgtol 1e-14 or 1e-13, or trtol 14 saved 14 to
-  35 % over 3 us at tt, but trap at 3e-4 with chgtol 1e-14 stopped at 2.06 us there, and at
-  ss_cold trap at 1e-3 with chgtol 1e-14 stopped at 3.07 us, trap at 3e-4 with chgtol 1e-13 at
-  7.07 us and gear at 1e-3 with a 1 ns limit at 3.66 us. The deck settings stay. The start-up
-  run at ss_cold alone is longer than a landing allows at that cost; what is left is fewer
-  converter microseconds: a faster first start-up phase (28 us at tt at the lowered clamp
+- The first XMVF CI run did not finish within 120 minutes. In that CI run each converter run took
+  89 to 107 s of wall time a simulated microsecond on a core of its own, two to three times what
+  earlier runs took on a machine of the same kind: the 114 us start-up at ss_cold took 174
+  minutes and the whole run 182, and a 3 us steady run at tt, 2.0 V and 100 mA (the first
+  microsecond without switching) took 286 s alone and 9,351 time points. Looser settings were
+  tried on that 3 us run and on the 25 us run at ss_cold, 1.6 V and 100 mA, one ngspice a run,
+  seven side by side. With the deck's tolerances a 1 or 2 ns step limit saved 17 and 23 % over 5
+  us at tt, and 2 ns stopped with 'timestep too small' at 5.06 us at ss_cold; 5 ns stopped at 3.0
+  us at tt. With the 0.5 ns limit, gear at reltol 1e-3, trap at 3e-4, chgtol 1e-14 or 1e-13, or
+  trtol 14 saved 14 to 35 % over 3 us at tt, but trap at 3e-4 with chgtol 1e-14 stopped at 2.06
+  us there, and at ss_cold trap at 1e-3 with chgtol 1e-14 stopped at 3.07 us, trap at 3e-4 with
+  chgtol 1e-13 at 7.07 us and gear at 1e-3 with a 1 ns limit at 3.66 us. The deck settings stayed
+  then. The start-up run at ss_cold alone takes over 120 minutes at that cost; what is left is
+  fewer converter microseconds: a faster first start-up phase (28 us at tt at the lowered clamp
   against the plan's 20 us) and steady runs from presets close enough to end before 25 us.
-- Between the switching windows the step sits at the 0.5 ns limit, about 2000 of the 3400 to
-  3560 time points of a microsecond. Single runs of the CI decks with a 1 ns limit (steady runs
-  at ss_cold, 1.6 V, 100 mA, ff_hot, 2.4 V, 10 mA and tt, 1.6 V, 100 mA to 8 us, start-ups at
+- Between the switching windows the step sits at the 0.5 ns limit, about 2000 of the 3400 to 3560
+  time points of a microsecond. Single runs of the CI decks with a 1 ns limit (steady runs at
+  ss_cold, 1.6 V, 100 mA, ff_hot, 2.4 V, 10 mA and tt, 1.6 V, 100 mA to 8 us, start-ups at
   ss_cold and ff_hot to 10 us, the load step at tt to 9 us) took 25 to 33 % fewer points, with
   cycle means and peaks equal to 10 uV and 0.1 mA. In a CI run with 1 ns the steady run at
   ss_cold, 1.6 V and 10 mA stopped with 'timestep too small' at 19.58 us, and single runs of it
   at 17.58 us with rshunt = 1e12 and at 12.58 us with a 7 ns wobble of the step pacer below, too
-  slow to shorten the step. Each stop fell in the first step into the current comparator's
-  trip, 584 ns after the clock edge at about 0.11 A, where the 0.5 ns run cuts its step to 3 to
-  65 ps (CI run of 8ab78a9). A 0.75 ns limit, and a 4 ns wobble of 0.1 V on a bench capacitor
-  that held the step near 0.55 ns while the comparator's inputs were within about 30 mV of each
-  other, both carried that run to 20.5 us, but each cost 89 % of the CPU time of 0.5 ns (seven
-  runs side by side), because a time point took longer (22.6 and 24.9 ms against 21.1 ms). The
-  decks keep 0.5 ns.
-- The steady runs of the CI run of 8ab78a9, cut short afterwards and read by the same post code,
-  show that the presets need the 25 us: at 22 us steady_drift reads 3.19 mV at ff_hot, 2.4 V,
-  10 mA and 5.36 mV at ff_hot, 1.6 V, 100 mA. The start-up runs of that CI run, cut 10, 12 or
-  15 us after VOUT entered the band, read startup_drift of 38.7 to 150 mV, because VOUT is still
-  coming in then, so the start-up band hold stays at 25 us.
+  slow to shorten the step. Each stop fell in the first step into the current comparator's trip,
+  584 ns after the clock edge at about 0.11 A, where the 0.5 ns run cuts its step to 3 to 65 ps
+  (the first XMVF CI run). A 0.75 ns limit, and a 4 ns wobble of 0.1 V on a bench capacitor that
+  held the step near 0.55 ns while the comparator's inputs were within about 30 mV of each other,
+  both carried that run to 20.5 us, but each cost 89 % of the CPU time of 0.5 ns (seven runs side
+  by side), because a time point took longer (22.6 and 24.9 ms against 21.1 ms). The decks keep
+  0.5 ns.
+- The steady runs of the first XMVF CI run, cut short afterwards and read by the same post code,
+  show that the presets need the 25 us: at 22 us steady_drift reads 3.19 mV at ff_hot, 2.4 V, 10
+  mA and 5.36 mV at ff_hot, 1.6 V, 100 mA. The start-up runs of that CI run, cut 10, 12 or 15 us
+  after VOUT entered the band, read startup_drift of 38.7 to 150 mV, because VOUT is still coming
+  in then, so the start-up band hold stays at 25 us.
+- The converter testbenches run at reltol 3e-4 now, with trtol 7 and the 0.5 ns step limit as
+  before. Over the first 4 us of the steady run at ss_cold, 1.6 V and 10 mA (single runs, six
+  side by side) reltol 1e-4 took 45,821 Newton iterations, reltol 3e-4 35,105, trtol 14 38,962, a
+  1 ns limit 37,727, reltol 3e-4 with trtol 14 29,975 and all three 21,823, with cycle peaks
+  within 0.03 mA and cycle means within 10 uV of one another. In a CI run with all three the
+  load-step runs at tt and ss_cold stopped with 'timestep too small' at 1.60 and 5.83 us. Back at
+  0.5 ns (reltol 3e-4, trtol 14) the load steps ran 8 us at both corners in single runs, and a
+  whole CI run gave the steady and load-step figures of the CI run of the circuits of eb41edc at
+  reltol 1e-4 to three digits, but its start-up at ss_cold stopped at 75.9 us as GN fell with
+  0.42 A in the inductor, and startup_drift at ff_hot read 10.4 mV against 17.4. Whole start-up
+  runs at ss_cold (single runs, seven side by side) then finished with reltol 3e-4 alone,
+  settling in 87.04 us with 9.46 mV of startup_drift (87.0 us and 9.43 mV in that CI run at
+  1e-4), and with reltol 3e-4, trtol 14 and xmu 0.4 (backward Euler mixed into the trapezoidal
+  rule), 87.05 us and 10.07 mV; with xmu 0.3 the run stopped at 110 us. The decks take reltol
+  3e-4 alone, the loosening nearest to the former figures. A stop at a turn-off edge stays a
+  matter of chance, and single runs show only that these runs finished. The CI run of ea56f55 at
+  reltol 3e-4 finished every converter run in 52 minutes and gave the figures of the CI run of
+  the circuits of eb41edc at reltol 1e-4 to three digits, except startup_drift (14.5, 9.46 and
+  3.83 mV at ff_hot, ss_cold and tt against 17.4, 9.43 and 3.89) and ipk_jitter at ss_cold (0.680
+  against 0.686 %). The machine made most of the difference in time: a time point of the 4 us run
+  at reltol 1e-4 above took 12.6 ms, against 21 to 28 ms in single runs on earlier days.

@@ -5,7 +5,7 @@ The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3
 reading), in the first cut of the circuit (D1 to D7), in the corners work (D8 to D12) and at the
 crossed corners (X1), with the fix that the design now carries and the run or test that covers
 it. Status gives the latest figure and the run that made it. "CI run" means ``.ci/run`` in a
-fresh clone of 5b967bb.
+fresh clone of ea56f55.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ fresh clone of 5b967bb.
      - margin
      - off-time input bias near 0.15 V, sink off in the on-time, DC gain of 85 dB or more
      - gain_error row at 150 ns; recover_ns of the sense_trim bench (10 mA case)
-     - Partly met. In the 10 mA valley case of sense_trim the replica recovers within 5 % before turn-off in 22 of 24 samples, 62 to 266 ns after the current crosses zero, since the floor XMVF holds the compensation node while the current is negative (X1), but not in ss_cold samples 2 and 5 (CI run, pending list). That floor still conducts at the node's working level (a few nA by estimate, not measured), so the amplifier's gain at 10 Hz and 200 mA is 70.3, 70.9 and 68.5 dB at tt, ss_cold and ff_hot (``sense_loop``, CI run), under the 85 dB of the fix (pending list); 114.7 dB at tt without the floor (``sense_loop`` on the tree of 702f6a9). gain_error holds.
+     - Partly met. In the 10 mA valley case of sense_trim the replica recovers within 5 % before turn-off in 22 of 24 samples, 62 to 266 ns after the current crosses zero, since the floor XMVF holds the compensation node while the current is negative (X1), but not in ss_cold samples 2 and 5 (CI run, pending list). That floor still conducts at the node's working level (a few nA by estimate, not measured), so the amplifier's gain at 10 Hz and 200 mA is 68.5, 70.9 and 70.3 dB at tt, ss_cold and ff_hot (``sense_loop``, CI run), under the 85 dB of the fix (pending list); 114.7 dB at tt without the floor (``sense_loop`` on the tree of 702f6a9). gain_error holds.
    * - R7
      - Slope current missing from the bias budget; clock-reset ramp drops cycles at light load
      - can block bias_current
@@ -75,7 +75,7 @@ fresh clone of 5b967bb.
      - bench lengths set in simulated microseconds, seconds per cycle measured, ``minutes`` set
        on converter benches
      - CI run time and seconds per cycle in the README
-     - Measured: 62 to 83 s of wall time per simulated microsecond of the converter, each run on a core of its own, and the CI run took 126 minutes on 8 cores, over the 75 minutes aimed at and the 120 at which a landing is refused (README, review item D11).
+     - Measured: 26 to 33 s of wall time per simulated microsecond of the converter, each run on a core of its own, and the CI run took 52 minutes on 8 cores, under the 75 minutes aimed at, on a day when a time point took about half as long as on earlier days (README, review item D11).
    * - R10
      - Switch at the 0.45 um minimum length, outside the 3.3 V gate rating
      - margin
@@ -97,7 +97,7 @@ fresh clone of 5b967bb.
      - steady and start-up runs must show a cycle-averaged drift under 3 mV over their last 10 us;
        the 10 mA steady run is 60 us long
      - steady_drift and startup_drift rows
-     - Built: steady_drift and startup_drift rows. The steady runs are 25 us long at both loads, from initial conditions computed in the deck, as review item D11 asks. steady_drift is met: 0.34 to 2.59 mV at the six points (CI run). startup_drift is open: 17.4 mV at ff_hot, 9.43 mV at ss_cold and 3.89 mV at tt, where the last 10 us fall inside the loop's hand-back after the fast sink (CI run).
+     - Built: steady_drift and startup_drift rows. The steady runs are 25 us long at both loads, from initial conditions computed in the deck, as review item D11 asks. steady_drift is met: 0.34 to 2.59 mV at the six points (CI run). startup_drift is open: 14.5 mV at ff_hot, 9.46 mV at ss_cold and 3.83 mV at tt, where the last 10 us fall inside the loop's hand-back after the fast sink (CI run).
    * - C3
      - The fast VC sink clips the overshoot after a 10 to 100 mA step, so a poorly damped loop can
        still pass vloop_ring
@@ -116,7 +116,7 @@ fresh clone of 5b967bb.
        reference up from the start, clock from 0.2 us
      - every converter row printing its figure at every corner; seconds per microsecond and CI
        time in the README
-     - Met. Every converter testbench uses a 0.5 ns step limit, the low-side driver pulls GN down at half its former strength, and two 60 pF MIM plates from LX to PGND in lsw hold the LX rise to about 3 V/ns at 0.4 A. In the sign-off run of the LX capacitor every steady, start-up, load-step and bias-current run finished at every corner, and all 24 trim samples finished. Cost 27 to 31 s of one core per simulated microsecond (README).
+     - Met. Every converter testbench uses trap at reltol 3e-4 with a 0.5 ns step limit, the low-side driver pulls GN down at half its former strength, and two 60 pF MIM plates from LX to PGND in lsw hold the LX rise to about 3 V/ns at 0.4 A. In the sign-off run of the LX capacitor every steady, start-up, load-step and bias-current run finished at every corner, and all 24 trim samples finished. In the CI run every converter run finished at every corner, at 26 to 33 s of wall time per simulated microsecond (README).
    * - D2
      - Start-up stalls at the set-pulse duty, because the sense path cannot read the high-clamp
        current while VDDC is low
@@ -159,7 +159,7 @@ fresh clone of 5b967bb.
      - find the cause in the cycle-by-cycle duty and comparator output; efficiency over a window
        without drift
      - ipk_jitter and vout_10ma at every corner; efficiency over a window with no drift
-     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.686 % at ss_cold, 0.267 % at tt and 0.637 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp needs VC near 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp tap of VC moved to 1.1 V (1.05 to 1.07 V of VC, ``blk_error_amp``); VOUT there is still low in the steady and load-step runs (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (90.9 % at tt, 2.0 V, 50 mA). After a negative valley the replica reads again before turn-off in every sample (X1).
+     - Partly met. ipk_jitter at 1.6 V and 100 mA reads 0.680 % at ss_cold, 0.267 % at tt and 0.637 % at ff_hot (CI run). Two faults of the circuit set it at ss_cold (design notes): the replica rings for about 40 ns after turn-on, past the blanking, so blanking now ends 50 to 60 ns after GN rises (``blk_timing``), longer than the 40 ns of the plan; and the losses stretch the duty to about 0.68, so the ramp is 0.35 to 0.56 V/us (``blk_ramp``). That ramp needs VC near 0.87 V at ff_hot, 1.6 V and 100 mA, so the high clamp tap of VC moved to 1.1 V (1.05 to 1.07 V of VC, ``blk_error_amp``); VOUT there is still low in the steady and load-step runs (pending list, clamp_1v6). The efficiency counts the energy stored in the output capacitor over its window, so VOUT drift no longer enters it (90.9 % at tt, 2.0 V, 50 mA). After a negative valley the replica reads again before turn-off in 22 of the 24 trim samples (X1, pending list).
    * - D8
      - Nothing limits VOUT when the loop is not in charge: with EN low and TEST high at 2.4 V
        and VOUT not held, trim mode pumps VOUT toward 14 V; EN and TEST have no pull-down
@@ -188,14 +188,14 @@ fresh clone of 5b967bb.
        resistor in the plant, with 60 pF and 1.5 pF
      - vloop_ring, steady_drift and startup_drift at every corner; gm, zero and crossover
        printed by ``blk_error_amp``
-     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.686 % (CI run). In the CI run vloop_ring reads 0 to 1.94, steady_drift up to 2.59 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.89 mV at tt, 9.43 mV at ss_cold and 17.4 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Four attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
+     - Partly met. With 0.6 pF on VC ``blk_error_amp`` gives gm of 11.0, 11.8 and 9.6 uS, a zero at 3.6, 3.0 and 4.4 kHz and a crossover of 30.5, 32.7 and 26.6 kHz with 62.6, 60.4 and 65.0 degrees of margin at tt, ss_cold and ff_hot (tree of 5f28d1f), and ipk_jitter stays at or under 0.686 % (CI run). In the CI run vloop_ring reads 0 to 1.94, steady_drift up to 2.59 mV (ff_hot, 2.4 V, 10 mA) and startup_drift 3.83 mV at tt, 9.46 mV at ss_cold and 14.5 mV at ff_hot. After the 10 to 100 mA step the error amplifier slews VC at 33 to 37 mV/us (its 2 uA tail into the compensation capacitor), and VOUT falls for 12 to 18 us before it turns (design notes). Four attempts are recorded for vloop_ring and two each for steady_drift and startup_drift.
    * - D11
      - CI took 87 to 101 of the 120 minutes that a landing allows
      - blocks every landing once the core is drawn
      - steady runs of 25 us, load steps of 55.5 us, a start-up run that stops once VOUT has held
        the band for 25 us, KLU in the converter testbenches
      - the CI wall time that ``.ci/run`` prints; the CPU time of each converter run in the README
-     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, and KLU gave the same figures as the default solver 11 % faster (design notes). Each trim bit is one device of its unit fingers, 83 devices fewer. The CI run took 126 minutes on 8 cores with nothing else running, over the 75 minutes and the 120 at which a landing is refused: its start-up at ss_cold ran 114 us at 66 s of wall time a microsecond. A 1 ns step limit stopped at the comparator's trip, and 0.75 ns saved 11 % (README, design notes, pending list).
+     - Partly met. Steady runs are 25 us, load steps 55.5 us, the start-up run stops on a band timer 25 us after VOUT enters the band, KLU gave the same figures as the default solver 11 % faster, each trim bit is one device of its unit fingers, and the converter testbenches run at reltol 3e-4, about a fifth fewer Newton iterations than 1e-4 (design notes). The CI run took 52 minutes on 8 cores with nothing else running; a time point took about half as long as on earlier days, on which the same run would take about 87 to 115 minutes (estimate). The drawn core is not in the converter runs yet (README, pending list).
    * - D12
      - The command cannot fall below about 0.1 A, because the ramp's NMOS sinks hold VCMD at
        0.1 V or more, while 10 mA at 2.4 V needs a peak near 80 mA

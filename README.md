@@ -28,8 +28,8 @@ from the second plan review.
 | offset_sigma | at most 2 mV | 1.01 mV | tt, 30 samples | schematic | met |
 | sense_pm | at least 55 deg | 67.5 deg | ff_hot, 400 mA (tt 70.4, ss_cold 70.9) | schematic | met |
 | vout_10ma | at most 3 % | 0.308 % | ff_hot, 2.4 V (ss_cold 0.131 %, tt 0.239 %) | schematic | met |
-| vout_100ma | at most 3 % | 0.609 % | ss_cold, 1.6 V (ff_hot 0.608 %, tt 0.433 %) | schematic | met |
-| ipk_jitter | at most 2 % | 0.686 % | ss_cold, 1.6 V, 100 mA (ff_hot 0.637 %, tt 0.267 %) | schematic | met |
+| vout_100ma | at most 3 % | 0.609 % | ss_cold, 1.6 V (ff_hot 0.609 %, tt 0.433 %) | schematic | met |
+| ipk_jitter | at most 2 % | 0.680 % | ss_cold, 1.6 V, 100 mA (ff_hot 0.637 %, tt 0.267 %) | schematic | met |
 | startup | at most 100 us | 87.0 us | ss_cold (ff_hot 84.0 us, tt 76.0 us) | schematic | met |
 | regulation_typ | at most 3 % | 0.157 % | tt, 2.0 V, 50 mA | schematic | met |
 | vloop_ring | at most 0.25 | 1.94 | tt, 10 to 100 mA (tt 0.95, ss_cold 1.36 and 1.13, ff_hot 0 and 0.72; the second figure of each pair is the 80 to 100 mA step) | schematic | open |
@@ -38,12 +38,12 @@ from the second plan review.
 | model_agreement | at most 1 % | model not built | | | open |
 | efficiency (stretch) | at least 85 % | 90.89 % | tt, 2.0 V, 50 mA | schematic | met |
 | steady_drift (own) | at most 3 mV | 2.59 mV | ff_hot, 2.4 V, 10 mA (ff_hot 100 mA 2.07 mV, tt 10 mA 1.52 mV and 100 mA 2.44 mV, ss_cold 10 mA 0.34 mV and 100 mA 1.58 mV) | schematic | met |
-| startup_drift (own) | at most 3 mV | 17.4 mV | ff_hot (ss_cold 9.43 mV, tt 3.89 mV) | schematic | open |
+| startup_drift (own) | at most 3 mV | 14.5 mV | ff_hot (ss_cold 9.46 mV, tt 3.83 mV) | schematic | open |
 | vout_10ma_edge (own) | at least 0 mV | 76.4 mV | ss_cold, 2.4 V, 10 mA, from 3.399 V (VOUT ends at 3.305 V) | schematic | met |
 | startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes of review item D2 | | schematic | open |
 
-All figures come from `.ci/run` in a fresh clone of 5b967bb (`signoff run signoff/boost.toml`,
-126 minutes on 8 cores with nothing else running, see Simulation cost), which ended SIGNOFF
+All figures come from `.ci/run` in a fresh clone of ea56f55 (`signoff run signoff/boost.toml`,
+52 minutes on 8 cores with nothing else running, see Simulation cost), which ended SIGNOFF
 OPEN: every row that failed there is on the pending list with its figure. gain_error is a figure
 after trim: the trim procedure sets both codes of every sample at 27 C and 2.0 V in TEST and then
 measures the same die at the corner. The planted fault (the bias start-up device left
@@ -58,7 +58,7 @@ holds 0.247 to 0.255 mV from -40 to 125 C (`blk_sense_steps`). A floor on the am
 compensation node (XMVF) keeps the replica's gate near its working point while the inductor
 current is negative. In sense_trim's valley case the replica reads the current again within
 266 ns of its zero crossing in 22 of the 24 samples, but in ss_cold samples 2 and 5 it has not
-by the end of the case, 288 ns after the crossing (CI run of 5b967bb, pending list). The
+by the end of the case, 288 ns after the crossing (CI run of ea56f55, pending list). The
 loop can command the light-load peaks at 2.4 V, slow transistors and -40 C (vout_10ma_edge). The
 floor still conducts at the node's working level (a few nA by estimate, not measured), so the
 amplifier's gain at 10 Hz is 68.5 to 70.9 dB (`sense_loop`, same run), under the 85 dB of review
@@ -72,12 +72,12 @@ loop recovers from a load step on the 44 us time constant of its zero, longer th
 cycles that the load-step testbench reads, so vloop_ring stays open. At ff_hot the 10 to 100 mA
 step is also slew-limited: VC has to rise about 0.57 V, and the error amplifier's 2 uA tail
 charges its 54 pF at about 37 mV/us, so VOUT falls for about 18 us, to 3.137 V (lowest sample
-in the CI run of 5b967bb; design notes).
+in the CI run of ea56f55; design notes).
 
 The steady runs hold the clock low for the first microsecond, while the controller's bias
 settles, and start the inductor and VOUT where that wait leaves them at the estimated valley and
 at 3.3 V. Their VC preset is one fit over the three corners, 31 mV off at its worst point (single
-steady runs on the tree of 5f28d1f, design notes), and every steady run in the CI run of 5b967bb
+steady runs on the tree of 5f28d1f, design notes), and every steady run in the CI run of ea56f55
 ends with at most 2.59 mV of drift over its last 10 us (steady_drift, ff_hot, 2.4 V, 10 mA).
 
 Blanking ends 50 to 60 ns after the low-side gate rises, longer than the 40 ns of the plan,
@@ -99,7 +99,7 @@ ff_hot, and the cell draws at most 0.51 mA (`make power-up`). Both runs were mad
 
 ![start-up at tt](doc/img/startup_tt.png)
 
-Both plots come from the CI run of 5b967bb named above: the regulation_typ run (tt, 2.0 V,
+Both plots come from the CI run of ea56f55 named above: the regulation_typ run (tt, 2.0 V,
 50 mA) and the start-up run at tt, 1.6 V and 10 mA.
 
 The pending list (`signoff/pending`) holds every row that is not met yet, with its reason and
@@ -146,26 +146,30 @@ On a fresh machine with the tools below. Both commands install the Python packag
 
 ## Simulation cost
 
-In the CI run of 5b967bb (8 cores, nothing else running, eight runs at a time) a simulated
-microsecond of the whole converter took 62 to 83 s of wall time a run, each run on a core of
-its own (89 to 107 s in the CI run of 8ab78a9 on the same kind of machine the day before, about
-30 s of one core in the review's timing). About 2000 of the 3400 to 3560 time points of each
-microsecond come from the 0.5 ns step limit between the switching edges; a 1 ns limit stopped
-with 'timestep too small' at the current comparator's trip at ss_cold, and a 0.75 ns limit
-saved 11 % (design notes), so the decks keep 0.5 ns.
+The converter testbenches run trap at reltol 3e-4 with a 0.5 ns step limit (design notes). In
+the CI run of ea56f55 (8 cores, nothing else running, eight runs at a time) a simulated
+microsecond of the whole converter took 26 to 33 s of wall time a run, each run on a core of
+its own. reltol 3e-4 takes about a fifth fewer Newton iterations than the 1e-4 of earlier runs
+(45,821 against 35,105 over 4 us at ss_cold, 1.6 V, 10 mA, single runs); the rest of the gap
+to the 62 to 83 s of the CI run of the circuits of eb41edc at reltol 1e-4 is the machine: a
+time point took 12.6 ms in a single run at reltol 1e-4 on the day of this run, against 21 to
+28 ms in single runs on earlier days (design notes). On those days the same CI run would take
+about 87 to 115 minutes (estimate from that ratio). A 1 ns step limit, or trtol 14 on top of
+reltol 3e-4, stopped converter runs with 'timestep too small' (design notes).
 
-| Runs | Simulated, each | Wall time, each (CI run of 5b967bb) |
+| Runs | Simulated, each | Wall time, each (CI run of ea56f55) |
 |---|---|---|
-| steady state, 10 runs | 25 us, the first microsecond without switching | 26.7 to 33.1 min |
-| steady state from the band edge, 1 run | 20 us | 24.2 min |
-| load step, 3 runs | 55.5 us | 61.4 to 67.4 min |
-| start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 112.3 min (tt, 103.0 us), 126.1 min (ss_cold, 114.1 us) and 113.9 min (ff_hot, 111.0 us) |
-| bias current | 15 us | 20.8 min |
+| steady state, 10 runs | 25 us, the first microsecond without switching | 10.7 to 13.4 min |
+| steady state from the band edge, 1 run | 20 us | 9.6 min |
+| load step, 3 runs | 55.5 us | 25.3 to 27.3 min |
+| start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 45.6 min (tt, 103.0 us), 52.4 min (ss_cold, 114.1 us) and 49.4 min (ff_hot, 111.0 us) |
+| bias current | 15 us | 8.2 min |
 
 signoff starts the runs in the order of the limits file, the start-up runs first, and the start-up
-at ss_cold sets the wall time. `.ci/run` took 126 minutes, against the 75 minutes aimed at
-(review item D11, pending list); a landing is refused after 120. As the converter stands the
-start-up run cannot end sooner: VOUT enters the band 89 us after the run starts at ss_cold, and the 25 us that the band
-timer holds it are what startup_drift reads (design notes). The steady runs at ss_cold, 1.6 V
-and 100 mA for vout_100ma and for ipk_jitter are the same point, and signoff runs it twice.
-Every converter bench sets `minutes` with room for a slow corner on a loaded machine.
+at ss_cold sets the wall time. `.ci/run` took 52 minutes, against the 75 minutes aimed at
+(review item D11) before the sense core is drawn into every converter run (pending list). The
+start-up run cannot end sooner as the converter stands: VOUT enters the band 89 us after the
+run starts at ss_cold, and the 25 us that the band timer holds it are what startup_drift reads
+(design notes). The steady runs at ss_cold, 1.6 V and 100 mA for vout_100ma and for ipk_jitter
+are the same point, and signoff runs it twice. Every converter bench sets `minutes` with room
+for a slow corner on a loaded machine.
