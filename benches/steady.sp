@@ -3,8 +3,9 @@ boost converter in steady state from initial conditions
 * Settings for the converter runs. The kit's compiled models have no voltage limiting, so a Newton
 * step across a whole switching edge never recovers: the 0.5 ns step limit and the tolerances keep
 * the step small as each edge starts. reltol 3e-4 takes about a fifth fewer Newton iterations
-* than 1e-4 for the same figures; looser settings stopped (design notes). The operating point
-* does not converge, so the run starts from its initial conditions (uic).
+* than 1e-4, with figures within 1 % of its own except startup_drift; looser settings
+* stopped (design notes). The operating point does not converge, so the run starts from its
+* initial conditions (uic).
 .options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
