@@ -18,9 +18,13 @@ EDGE_CYCLES = 5
 C_OUT = 4.7e-6
 
 
+def clock_edges(data):
+    """Rising edges of the testbench clock, at half its high level."""
+    return measure.rising_edges(data["time"], data["clk"], data["clk"].max() / 2)
+
+
 def clock_cycles(data, count=CYCLES):
-    edges = measure.rising_edges(data["time"], data["clk"], data["clk"].max() / 2)
-    return measure.last_cycles(edges, count)
+    return measure.last_cycles(clock_edges(data), count)
 
 
 def steady(folder):
@@ -42,7 +46,7 @@ def steady_edge(folder):
     """From the upper edge of the band: how far VOUT's cycle mean comes back, first cycles to last."""
     data = measure.read_wrdata(os.path.join(folder, "steady.dat"), ["clk", "vo", "il", "vc"])
     time = data["time"]
-    edges = measure.rising_edges(time, data["clk"], data["clk"].max() / 2)
+    edges = clock_edges(data)
     cycles = list(zip(edges[:-1], edges[1:]))
     if len(cycles) < 2 * EDGE_CYCLES:
         raise measure.MeasureError(f"only {len(cycles)} whole cycles, {2 * EDGE_CYCLES} needed")
@@ -75,7 +79,7 @@ def startup(folder):
     figures["il_peak_a"] = data["il"][after].max()
 
     # the low-side driver runs from VDDC, so its gate is high above half of VDDC
-    edges = measure.rising_edges(time, data["clk"], data["clk"].max() / 2)
+    edges = clock_edges(data)
     edges = edges[edges >= t_enable]
     if len(edges) < 2:
         raise measure.MeasureError("no whole clock cycle after EN")
@@ -89,7 +93,7 @@ def load_step(folder):
     """Ring ratio of the first (large) and the last (small) rising load step."""
     data = measure.read_wrdata(os.path.join(folder, "load_step.dat"), ["clk", "vo", "io"])
     time = data["time"]
-    edges = measure.rising_edges(time, data["clk"], data["clk"].max() / 2)
+    edges = clock_edges(data)
 
     # load steps: 1 mA in 0.1 us or faster, after the start-up ramp of the load
     events = [event for event in measure.step_events(time, data["io"], 1e4) if event[0] > 1e-6]
