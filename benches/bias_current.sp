@@ -1,11 +1,15 @@
 controller bias current at the 2.0 V, 50 mA operating point
 
 * The controller runs from its own 3.3 V source and the low-side driver from another, so gate
-* charge stays out of the figure. The replica flows from the controller supply and is metered to
-* be taken out. Selector and divider currents are metered and added. The selector's VOUT input
-* rises with the controller source, because a selector whose VDDC starts at 0 V against a preset
-* VOUT stops the run at its first step.
+* charge stays out of the figure. The replica flows from the controller supply and is metered, so
+* that it can be taken out while the low-side switch is on; in the off-time the ISNS current is the
+* keep-alive sink, which is bias. The selector's VIN and VOUT inputs and the divider are metered
+* and added; the selector's VOUT input has a 3.3 V source of its own that rises with the controller
+* source, because a selector whose VDDC starts at 0 V against a preset VOUT stops the run at its
+* first step. The run is made twice from the same start, at the mid trim codes (offset 32, gain 16)
+* and one code below them (31 and 15), where nine of the eleven trim bits are high instead of two.
 .options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+.options klu
 
 .param iload=0.05
 .param iset={iload}
@@ -27,8 +31,8 @@ Rvouth vddc vouth 1k
 Vsns isns vsense 0
 Vdiv vout vdiv 0
 Vselin vin nselin 0
-Vselout vddc nselout 0
-Xsel nselin nselout nseldd nselh 0 selector
+Vselout vselout 0 pwl(0 0 0.5u 3.3)
+Xsel nselin vselout nseldd nselh 0 selector
 
 Vload vout nload 0
 Iload nload 0 pwl(0 0 0.5u {iload})
@@ -50,11 +54,21 @@ Xcore lx vout 0 0 dvdd en clk vref tos5 tos4 tos3 tos2 tos1 tos0 tg4 tg3 tg2 tg1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_src) i(vctl) i(vdiv) i(vselin) i(vselout) i(vsns)
+save v(clk_src) v(xcore.gn) i(vctl) i(vdiv) i(vselin) i(vselout) i(vsns)
 run
 let clk = v(clk_src)
-let iddc = -i(vctl) + i(vdiv) + i(vselin) + i(vselout)
+let gn = v(xcore.gn)
+let iddc = -i(vctl) + i(vdiv) + i(vselin) - i(vselout)
 let isns = i(vsns)
-wrdata bias_current.dat clk iddc isns
+wrdata bias_current_32_16.dat clk gn iddc isns
+alterparam tos_code=31
+alterparam tg_code=15
+reset
+run
+let clk = v(clk_src)
+let gn = v(xcore.gn)
+let iddc = -i(vctl) + i(vdiv) + i(vselin) - i(vselout)
+let isns = i(vsns)
+wrdata bias_current_31_15.dat clk gn iddc isns
 .endc
 .end

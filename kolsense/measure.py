@@ -185,3 +185,22 @@ def ring_ratio(time, signal, t_step, cycles_after, final_cycles):
         raise MeasureError("no undershoot after the step")
     overshoot = max(means[low:].max() - final, 0.0)
     return overshoot / undershoot
+
+
+def bias_current(time, supply, sensed, gate, cycles):
+    """Mean supply current over the cycles less the replica, and the sensed current in the off-time.
+
+    The replica flows twice from the supply (mirror input and output) while the low-side gate is
+    high, and is taken out there. In the off-time the sensed current is the keep-alive sink, which
+    is bias, and stays in. The gate is high above half of its highest level over the cycles.
+    """
+    start, end = cycles[0][0], cycles[-1][1]
+    threshold = window(time, gate, start, end)[1].max() / 2
+    duties = cycle_duties(time, gate, threshold, cycles)
+    if np.any(duties <= 0) or np.any(duties >= 1):
+        raise MeasureError("the low-side gate does not switch in every cycle")
+    on = (gate > threshold).astype(float)
+    bias = mean_over(time, supply - 2 * sensed * on, start, end)
+    off_share = 1 - mean_over(time, on, start, end)
+    off_time = mean_over(time, sensed * (1 - on), start, end) / off_share
+    return bias, off_time

@@ -113,16 +113,22 @@ def load_step(folder):
     return {"ring_ratio": ratios}
 
 
-def bias_current(folder):
-    data = measure.read_wrdata(os.path.join(folder, "bias_current.dat"), ["clk", "iddc", "isns"])
-    time = data["time"]
-    cycles = clock_cycles(data, 5)
-    start, end = cycles[0][0], cycles[-1][1]
-    supply = measure.mean_over(time, data["iddc"], start, end)
+# trim codes of the bias-current runs (offset/gain): mid codes, and one code below both, where nine
+# of the eleven trim bits are high instead of two
+BIAS_CODES = ("32_16", "31_15")
 
-    # the replica flows twice from the supply: mirror input and mirror output
-    sensed = measure.mean_over(time, data["isns"], start, end)
-    return {"supply_ua": 1e6 * (supply - 2 * sensed), "sensed_ua": 1e6 * sensed}
+
+def bias_current(folder):
+    """Controller bias at each trim code of the run, and the larger of them."""
+    figures = {}
+    for codes in BIAS_CODES:
+        data = measure.read_wrdata(os.path.join(folder, f"bias_current_{codes}.dat"), ["clk", "gn", "iddc", "isns"])
+        cycles = clock_cycles(data, 5)
+        bias, off_time = measure.bias_current(data["time"], data["iddc"], data["isns"], data["gn"], cycles)
+        figures[f"supply_{codes}_ua"] = 1e6 * bias
+        figures[f"isns_off_{codes}_ua"] = 1e6 * off_time
+    figures["supply_ua"] = max(figures[f"supply_{codes}_ua"] for codes in BIAS_CODES)
+    return figures
 
 
 BENCHES = {"steady": steady, "steady_edge": steady_edge, "startup": startup, "load_step": load_step, "bias_current": bias_current}

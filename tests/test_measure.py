@@ -367,3 +367,51 @@ def test_post_startup_needs_gate(tmp_path, monkeypatch, capsys):
     del columns["gn"]
     status, printed = run_startup(tmp_path, monkeypatch, capsys, columns)
     assert status == 1
+
+
+# controller bias
+
+def write_bias(folder, codes, static_ua, gate_on=True, columns=("clk", "gn", "iddc", "isns")):
+    # the gate is high for the first 40 % of each cycle; the replica reads 200 uA there, and the
+    # keep-alive sink 11 uA in the off-time
+    time = grid(15)
+    phase = ((time - 0.1e-6) % PERIOD) / PERIOD
+    on = (phase < 0.4) & gate_on
+    isns = np.where(on, 200e-6, 11e-6)
+    waves = {"clk": clock(time), "gn": np.where(on, 3.3, 0.0), "iddc": static_ua * 1e-6 + 2 * isns, "isns": isns}
+    table = np.column_stack([time, *(waves[name] for name in columns)])
+    np.savetxt(folder / f"bias_current_{codes}.dat", table, header=" ".join(["time", *columns]), comments="")
+
+
+def run_bias(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main(["post", "bias_current"])
+    captured = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in captured.out.splitlines()), captured.err
+
+
+@pytest.mark.parametrize("mid, low", [(278, 286), (286, 278)])
+def test_post_bias_current_keeps_offtime_and_takes_larger(tmp_path, monkeypatch, capsys, mid, low):
+    # 278 uA static plus the keep-alive twice over 60 % of the period: 291.2 uA. Taking the replica
+    # out over the whole period would read 278, out in the off-time 438, and once only 371.2.
+    write_bias(tmp_path, "32_16", mid)
+    write_bias(tmp_path, "31_15", low)
+    status, printed, _ = run_bias(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(printed["supply_32_16_ua"]) == pytest.approx(mid + 13.2, abs=0.3)
+    assert float(printed["supply_31_15_ua"]) == pytest.approx(low + 13.2, abs=0.3)
+    assert float(printed["supply_ua"]) == pytest.approx(299.2, abs=0.3)
+    assert float(printed["isns_off_32_16_ua"]) == pytest.approx(11, abs=0.1)
+
+
+@pytest.mark.parametrize("missing, message", [("gn", "missing columns"), ("31_15", "cannot read"),
+                                              ("switching", "does not switch")])
+def test_post_bias_current_refuses(tmp_path, monkeypatch, capsys, missing, message):
+    write_bias(tmp_path, "32_16", 278, gate_on=missing != "switching")
+    if missing == "gn":
+        write_bias(tmp_path, "31_15", 278, columns=("clk", "iddc", "isns"))
+    elif missing != "31_15":
+        write_bias(tmp_path, "31_15", 278)
+    status, _, error = run_bias(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert message in error
