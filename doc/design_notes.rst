@@ -324,6 +324,18 @@ Power stage, timing and selector
   them at 0.20 and 0.12 V, but ENH then trailed VDDC at the converter start with EN high. In the
   start run above, ENB pulsed to 2.08 V and VC fell to 0.486 V at 0.2 us, so those capacitors were
   taken out.
+- The ratioed trim shifters drew about 1.2 uA each from VDDC while their input was high, more than
+  the 0.5 uA estimated: 14.3 uA at tt and 16.3 uA at ss_cold with all eleven trim inputs high at
+  VDDC 3.4 V, against 0.82 and 0.93 uA for the DVDD-good detector alone (``blk_level_shift``). So
+  the controller's bias grew with the number of trim bits set: 302.0 uA at the codes 32/16 and
+  310.1 uA at 31/15 (single ``bias_current`` runs at tt on the circuits of 812770d). Each trim
+  shifter is now a latch set from both sides through an inverter on DVDD, which draws nothing
+  once set, and ``blk_level_shift`` reads 0.82, 0.93 and 0.67 uA at tt, ss_cold and ff_hot with
+  all trim inputs high. Without a capacitor the latch came up with its output at 3.4 V while DVDD
+  was missing; a 54 fF MIM on the output, as in the latch cell, holds it at or under 0.27 V.
+  The latch costs two transistors a bit more than the ratioed stage (fourteen latch cells of
+  thirteen devices made a 3 us converter run 20 % slower), and a 15 us bias-current run took 4 %
+  longer (single runs side by side).
 
 Control loop
 ------------
@@ -687,3 +699,11 @@ Converter testbenches
   3.83 mV at ff_hot, ss_cold and tt against 17.4, 9.43 and 3.89) and ipk_jitter at ss_cold (0.680
   against 0.686 %). The machine made most of the difference in time: a time point of the 4 us run
   at reltol 1e-4 above took 12.6 ms, against 21 to 28 ms in single runs on earlier days.
+- The bias-current testbench took twice the whole-period mean of ISNS out as sensed current, so
+  the off-time keep-alive sink (11.1 uA, about 12.8 uA of bias over the off-time at tt, 2.0 V and
+  50 mA) left the figure as if it were sensed current. It also fed the selector's VOUT pin from
+  the controller's source and then added the selector's current again, and it read only at the
+  mid trim codes. The replica is now taken out only while GN is high, the selector's VOUT pin has
+  a source of its own and is counted once, and the run is made at the codes 32/16 and 31/15.
+  On the same circuits the figure went from 293.7 uA (CI run of ea56f55) to 302.0 and 310.1 uA
+  (single run on the circuits of 812770d).
