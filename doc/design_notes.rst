@@ -707,3 +707,11 @@ Converter testbenches
   a source of its own and is counted once, and the run is made at the codes 32/16 and 31/15.
   On the same circuits the figure went from 293.7 uA (CI run of ea56f55) to 302.0 and 310.1 uA
   (single run on the circuits of 812770d).
+- With the latch trim shifters in the netlist, the steady run at ss_cold, 1.6 V and 10 mA of a CI
+  run stopped with 'timestep too small' at 13.59 us, again in the first step into the current
+  comparator's trip, 584 ns after the clock edge at 0.109 A. Single runs of it to 14.5 us, six
+  side by side: itl4 30 stopped at the same point with the same iteration count, and 10 pF on
+  VREF, the node that ngspice named, stopped at 11.59 us; xmu 0.4 (135,831 Newton iterations), a
+  0.45 ns step limit (141,943) and gear (172,185) finished. The CI decks take xmu 0.4, the
+  cheapest, which also carried the start-up at ss_cold past a stop (note above). A stop at an
+  edge stays a matter of chance.
