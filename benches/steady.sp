@@ -4,11 +4,12 @@ boost converter in steady state from initial conditions
 * step across a whole switching edge never recovers: the 0.5 ns step limit and the tolerances keep
 * the step small as each edge starts. reltol 3e-4 takes about a fifth fewer Newton iterations
 * than 1e-4, with figures within 1 % of its own except startup_drift; looser settings
-* stopped (design notes). xmu 0.4 mixes a fifth of backward Euler into the trapezoidal rule,
-* which damps its ringing after an edge: with pure trap this run stopped at a current-comparator
-* trip at ss_cold, 1.6 V and 10 mA (design notes). The operating point does not converge, so the
-* run starts from its initial conditions (uic).
-.options method=trap maxord=2 xmu=0.4 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+* stopped (design notes). cshunt adds 10 aF from each voltage node to ground, so that a node
+* with no capacitance of its own gets some and a shorter step makes every node easier to solve.
+* Without it this run stopped at a current-comparator trip at ss_cold, 1.6 V and 10 mA, with the
+* step cut to 6e-22 s (design notes). The operating point does not converge, so the run starts
+* from its initial conditions (uic).
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12 cshunt=1e-17
 .options klu
 
 .param iset={iload}

@@ -709,9 +709,18 @@ Converter testbenches
   (single run on the circuits of 812770d).
 - With the latch trim shifters in the netlist, the steady run at ss_cold, 1.6 V and 10 mA of a CI
   run stopped with 'timestep too small' at 13.59 us, again in the first step into the current
-  comparator's trip, 584 ns after the clock edge at 0.109 A. Single runs of it to 14.5 us, six
-  side by side: itl4 30 stopped at the same point with the same iteration count, and 10 pF on
-  VREF, the node that ngspice named, stopped at 11.59 us; xmu 0.4 (135,831 Newton iterations), a
-  0.45 ns step limit (141,943) and gear (172,185) finished. The CI decks take xmu 0.4, the
-  cheapest, which also carried the start-up at ss_cold past a stop (note above). A stop at an
-  edge stays a matter of chance.
+  comparator's trip, 584 ns after the clock edge at 0.109 A, with the step cut to 6e-22 s. Single
+  runs of it to 14.5 us, six side by side: itl4 30 stopped at the same point with the same
+  iteration count, and 10 pF on VREF, the node that ngspice named, stopped at 11.59 us; xmu 0.4
+  (135,831 Newton iterations), a 0.45 ns step limit (141,943) and gear (172,185) finished. With
+  xmu 0.4 in every converter deck, the next CI run's load step at tt stopped at 38.87 us, 667 ns
+  after a clock edge. Near the stop, 331 inner nodes of the compiled models (``#si``, ``#gp``,
+  ``#di``) rang with a sign that alternated each step, the trapezoidal rule's undamped mode;
+  xmu 0.4 removed that ringing but not the stops. A node with no capacitance of its own is as
+  hard to solve at a step of 1e-21 s as at 1 ps, so cutting the step cannot rescue it. cshunt =
+  10 aF from each voltage node to ground carried both stopped runs through: the steady run with
+  pure trap (135,476 iterations, the ringing still there) and with xmu 0.4, and the load step to
+  40 us with xmu 0.4 (375,024 iterations, against 730,408 up to the stop) and with pure trap
+  (369,932). Cycle peaks agreed within 0.01 mA and VOUT's cycle means within 40 uV in the steady
+  runs, and VOUT's cycle means within 32 uV over the 38 cycles before the load step's stop. The CI decks take pure trap with cshunt; a stop stays possible, and single runs show only
+  that these two runs finished.
