@@ -1,7 +1,7 @@
 boost converter load steps from steady state
 
 * Settings for the converter runs, as in the steady-state testbench.
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-9 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 * 10 to 100 mA at 4 us, down to 80 mA at 25 us, then 80 to 100 mA at 35 us, each rising step
@@ -21,6 +21,7 @@ boost converter load steps from steady state
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
+.include benches/parts/trim_mid.inc
 
 Vstep vout nstep 0
 * Steps with tanh edges, 80 ns from 10 to 90 % like the 0.1 us ramps of a pulse source, and no

@@ -4,11 +4,9 @@ boost converter in steady state from initial conditions
 * step across a whole switching edge never recovers: the 0.5 ns step limit and the tolerances keep
 * the step small as each edge starts. reltol 3e-4 takes about a fifth fewer Newton iterations
 * than 1e-4, with figures within 1 % of its own except startup_drift; looser settings
-* stopped (design notes). abstol is 1 nA, as in the block testbenches: at 1 pA this run stopped
-* at a current-comparator trip at ss_cold, 1.6 V and 10 mA, with the step cut to 6e-22 s; with
-* xmu 0.4, or with 10 aF on every node (cshunt), other runs stopped at such trips (design notes).
-* The operating point does not converge, so the run starts from its initial conditions (uic).
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-9 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
+* stopped (design notes). The operating point does not converge, so the run starts from its
+* initial conditions (uic).
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 .param iset={iload}

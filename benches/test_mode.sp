@@ -20,6 +20,7 @@ converter with TEST high: trim mode with EN low, normal operation with EN high, 
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
+.include benches/parts/trim_mid.inc
 
 Vload vout nload 0
 Iload nload 0 {iload}

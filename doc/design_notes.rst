@@ -324,18 +324,21 @@ Power stage, timing and selector
   them at 0.20 and 0.12 V, but ENH then trailed VDDC at the converter start with EN high. In the
   start run above, ENB pulsed to 2.08 V and VC fell to 0.486 V at 0.2 us, so those capacitors were
   taken out.
-- The ratioed trim shifters drew about 1.2 uA each from VDDC while their input was high, more than
-  the 0.5 uA estimated: 14.3 uA at tt and 16.3 uA at ss_cold with all eleven trim inputs high at
-  VDDC 3.4 V, against 0.82 and 0.93 uA for the DVDD-good detector alone (``blk_level_shift``). So
-  the controller's bias grew with the number of trim bits set: 302.0 uA at the codes 32/16 and
-  310.1 uA at 31/15 (single ``bias_current`` runs at tt on the circuits of 812770d). Each trim
-  shifter is now a latch set from both sides through an inverter on DVDD, which draws nothing
-  once set, and ``blk_level_shift`` reads 0.82, 0.93 and 0.67 uA at tt, ss_cold and ff_hot with
-  all trim inputs high. Without a capacitor the latch came up with its output at 3.4 V while DVDD
-  was missing; a 54 fF MIM on the output, as in the latch cell, holds it at or under 0.27 V.
-  The latch costs two transistors a bit more than the ratioed stage (fourteen latch cells of
-  thirteen devices made a 3 us converter run 20 % slower), and a 15 us bias-current run took 4 %
-  longer (single runs side by side).
+- The ratioed trim shifters draw about 1.2 uA each from VDDC while their input is high, more
+  than the 0.5 uA estimated: 14.3 uA at tt and 16.3 uA at ss_cold with all eleven trim inputs
+  high at VDDC 3.4 V, against 0.82 and 0.93 uA for the DVDD-good detector alone (a block run with
+  bank B's trim inputs high, not in ``blk_level_shift``). So the controller's bias grows with the
+  number of trim bits set: 302.0 uA at the codes 32/16 and 310.1 uA at 31/15 (single
+  ``bias_current`` runs at tt on the tree of 4d98dd0). First attempt: each trim shifter a latch
+  set from both sides through an inverter on DVDD, with a 54 fF MIM on its output, as in the
+  latch cell. With all trim inputs high the bank drew 0.82, 0.93 and 0.67 uA at tt, ss_cold and
+  ff_hot, the trim outputs stayed at or under 0.27 V while DVDD was missing (the ratioed stage
+  reaches 1.63 V at tt), ``make power-up`` gave the figures of the README, and bias_current read
+  299.74 and 299.76 uA at 32/16 and 31/15 (single runs on the tree of 83ec3b8). Without the MIM
+  the latch came up at 3.4 V while DVDD was missing, and the thirteen-device latch cell of the
+  other pins, used for all fourteen, made a 3 us converter run 20 % slower. The attempt is not in
+  the circuit, because four CI runs with it each stopped one converter run (converter testbench
+  notes).
 
 Control loop
 ------------
@@ -707,20 +710,27 @@ Converter testbenches
   a source of its own and is counted once, and the run is made at the codes 32/16 and 31/15.
   On the same circuits the figure went from 293.7 uA (CI run of ea56f55) to 302.0 and 310.1 uA
   (single run on the circuits of 812770d).
-- With the latch trim shifters in the netlist, the steady run at ss_cold, 1.6 V and 10 mA of a CI
-  run stopped with 'timestep too small' at 13.59 us, again in the first step into the current
-  comparator's trip, 584 ns after the clock edge at 0.109 A, with the step cut to 6e-22 s. Single
-  runs of it to 14.5 us, six side by side: itl4 30 stopped at the same point with the same
-  iteration count, and 10 pF on VREF, the node that ngspice named, stopped at 11.59 us; xmu 0.4
-  (135,831 Newton iterations), a 0.45 ns step limit (141,943) and gear (172,185) finished. With
-  xmu 0.4 in every converter deck, the next CI run's load step at tt stopped at 38.87 us, 667 ns
-  after a clock edge. Near the stop, 331 inner nodes of the compiled models (``#si``, ``#gp``,
-  ``#di``) rang with a sign that alternated each step, the trapezoidal rule's undamped mode;
-  xmu 0.4 removed that ringing but not the stops. A node with no capacitance of its own is as
-  hard to solve at a step of 1e-21 s as at 1 ps, so cutting the step cannot rescue it. cshunt =
-  10 aF from each voltage node to ground carried both stopped runs through: the steady run with
-  pure trap (135,476 iterations, the ringing still there) and with xmu 0.4, and the load step to
-  40 us with xmu 0.4 (375,024 iterations, against 730,408 up to the stop) and with pure trap
-  (369,932). Cycle peaks agreed within 0.01 mA and VOUT's cycle means within 40 uV in the steady
-  runs, and VOUT's cycle means within 32 uV over the 38 cycles before the load step's stop. The CI decks take pure trap with cshunt; a stop stays possible, and single runs show only
-  that these two runs finished.
+- With the latch trim shifters of the first bias_current attempt in the netlist, four CI runs in
+  a row each stopped one converter run with 'timestep too small', each in the first step into
+  the current comparator's trip with the step cut to 6e-22 s, and each at a point that had run
+  through before. With pure trap the steady run at ss_cold, 1.6 V and 10 mA stopped at 13.59 us,
+  584 ns after the clock edge at 0.109 A (where it stopped before with a 1 ns step limit); with
+  xmu 0.4 the load step at tt at 38.87 us, 667 ns after a clock edge; with pure trap and cshunt =
+  10 aF from each voltage node to ground the steady run at tt and 100 mA at 15.53 us, 525 ns
+  after a clock edge at 0.276 A; with abstol 1 nA instead of 1 pA the load step at tt at 8.85 us,
+  645 ns after a clock edge. Near the first stop, 331 inner nodes of the compiled models
+  (``#si``, ``#gp``, ``#di``) rang with a sign that alternated each step, the trapezoidal rule's
+  undamped mode; xmu 0.4 removed that ringing but not the stops, and cshunt left it. Single runs
+  of each stopped run, with the setting it stopped with plus one change: the first stopped again
+  with itl4 30 (same point, same iteration count) and with 10 pF on VREF, the node that ngspice
+  named (at 11.59 us), and finished with xmu 0.4, a 0.45 ns step limit, gear, cshunt, abstol 1
+  nA (130,594 iterations, against 135,476 with cshunt) and vntol 10 uV instead of 1 uV
+  (131,022); the second finished 40 us with cshunt, with and without xmu (375,024 and 369,932
+  iterations, against 730,408 up to the stop); the third finished with abstol 1 nA (147,670),
+  vntol 10 uV (147,018) and without cshunt (150,983), while it stopped again unchanged. Cycle
+  peaks agreed within 0.01 mA and VOUT's cycle means within 40 uV. Each stop falls on one time
+  point of one run, and nearly any change moves it, so a change to any circuit in the converter
+  is a new draw on every converter run. The testbenches keep the settings and the netlist of the
+  CI run of ea56f55, which finished every run, and the trim pins of the converter parts moved to
+  a file of their own so that the bias-current testbench can set its codes without changing the
+  other netlists.

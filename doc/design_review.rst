@@ -2,10 +2,10 @@ Design review
 =============
 
 The table keeps every fault found in the plan (R1 to R10, and the cases C1 to C3 of its second
-reading), in the first cut of the circuit (D1 to D7), in the corners work (D8 to D12) and at the
-crossed corners (X1), with the fix that the design now carries and the run or test that covers
-it. Status gives the latest figure and the run that made it. "CI run" means ``.ci/run`` in a
-fresh clone of ea56f55.
+reading), in the first cut of the circuit (D1 to D7), in the corners work (D8 to D12), before
+the core is drawn (D15) and at the crossed corners (X1), with the fix that the design now
+carries and the run or test that covers it. Status gives the latest figure and the run that
+made it. "CI run" means ``.ci/run`` in a fresh clone of ea56f55.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ fresh clone of ea56f55.
      - slope subtracted from the command through a resistor, ramp reset at turn-off, bias
        measured clocked at D = 0.42
      - bias_current row; vout_10ma row at every corner
-     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 5fe5fe6). bias_current reads 293.7 uA against 300 uA (CI run), of which the 40 uA zero-current offset of review item D12 is a part.
+     - Built. Ramp slope 0.35 to 0.56 V/us after the steeper ramps of D7 and of the corners work (design notes), reset at turn-off (``blk_ramp`` at the three corners, tree of 5fe5fe6). bias_current reads 310.1 uA against 300 uA at the trim codes 31/15 and 302.0 uA at 32/16, with the off-time keep-alive counted as bias (review item D15, single run on the tree of 4d98dd0, pending list), of which the 40 uA zero-current offset of review item D12 is a part.
    * - R8
      - Power-up can leave TEST asserted and short the cell through the inductor
      - can destroy the part
@@ -204,6 +204,12 @@ fresh clone of ea56f55.
        40 mV on VSENSE, and the clamp taps of VC sit one ladder unit higher
      - vout_10ma and steady_drift at every corner; the startup row holds the band to the end
      - Met. In the CI run vout_10ma reads 0.308 % at ff_hot, 2.4 V, 0.131 % at ss_cold and 0.239 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.34 mV at ss_cold, 1.52 mV at tt and 2.59 mV at ff_hot (CI run). Two attempts are recorded for vout_10ma.
+   * - D15
+     - The bias figure dropped the off-time keep-alive and counted the selector twice
+     - can hide a bias_current miss
+     - corrected testbench; zero-current trim shifters (not in the circuit yet)
+     - bias_current at the codes 32/16 and 31/15
+     - Open: 302.0 and 310.1 uA (single run, pending list)
    * - X1
      - ss, -40 C, 2.4 V, 10 mA: the replica stays blind 150 ns after a negative valley, so VOUT
        stays at +3 %

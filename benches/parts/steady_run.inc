@@ -3,6 +3,7 @@
 
 .include circuits/boost.sp
 .include benches/parts/converter.inc
+.include benches/parts/trim_mid.inc
 
 Vload vout nload 0
 Iload nload 0 {iload}

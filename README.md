@@ -33,7 +33,9 @@ from the second plan review.
 | startup | at most 100 us | 87.0 us | ss_cold (ff_hot 84.0 us, tt 76.0 us) | schematic | met |
 | regulation_typ | at most 3 % | 0.157 % | tt, 2.0 V, 50 mA | schematic | met |
 | vloop_ring | at most 0.25 | 1.94 | tt, 10 to 100 mA (tt 0.95, ss_cold 1.36 and 1.13, ff_hot 0 and 0.72; the second figure of each pair is the 80 to 100 mA step) | schematic | open |
-| bias_current | at most 300 uA | 293.7 uA | tt | schematic | met |
+| bias_current | at most 300 uA | 310.1 uA | tt, trim codes 31/15 (32/16: 302.0 uA) | schematic | open |
+| bias_current_32_16 (own) | at most 300 uA | 302.0 uA | tt | schematic | open |
+| bias_current_31_15 (own) | at most 300 uA | 310.1 uA | tt | schematic | open |
 | bias_startup | at most 10 us | 1.43 us | ff_hot (tt 1.26 us, ss_cold 1.00 us) | schematic | met |
 | model_agreement | at most 1 % | model not built | | | open |
 | efficiency (stretch) | at least 85 % | 90.89 % | tt, 2.0 V, 50 mA | schematic | met |
@@ -42,7 +44,7 @@ from the second plan review.
 | vout_10ma_edge (own) | at least 0 mV | 76.4 mV | ss_cold, 2.4 V, 10 mA, from 3.399 V (VOUT ends at 3.305 V) | schematic | met |
 | startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes of review item D2 | | schematic | open |
 
-All figures come from `.ci/run` in a fresh clone of ea56f55 (`signoff run signoff/boost.toml`,
+All figures but the bias_current rows come from `.ci/run` in a fresh clone of ea56f55 (`signoff run signoff/boost.toml`,
 52 minutes on 8 cores with nothing else running, see Simulation cost), which ended SIGNOFF
 OPEN: every row that failed there is on the pending list with its figure. gain_error is a figure
 after trim: the trim procedure sets both codes of every sample at 27 C and 2.0 V in TEST and then
@@ -51,6 +53,17 @@ unconnected) is caught by bias_startup in the same run. vout_10ma_edge starts th
 2.4 V and 10 mA with slow transistors at -40 C in the state that holds VOUT at 3.399 V, the
 upper edge of the band, and reads how far VOUT's cycle mean comes back over 20 us (its first five
 cycles less its last five), so that a loop that has lost control there shows.
+
+bias_current is the controller's current at tt, 2.0 V and 50 mA, switching at 1 MHz, with VDDC
+and the low-side driver each on a 3.3 V source of its own, so that gate charge stays out: the
+controller's source, the divider and the selector's VIN and VOUT pins, less twice the ISNS
+current while the low-side switch is on (the replica flows through both sides of the mirror),
+over the last 5 of 15 cycles. The keep-alive sink that ISNS carries in the off-time counts as
+bias; DVDD and the pin pull-downs are left out. The run is made at the trim codes 32/16 and
+31/15 (rows bias_current_32_16 and bias_current_31_15) and bias_current takes the larger. Each
+static trim level shifter draws about 1.2 uA from VDDC while its input is high, so the figure
+grows with the number of trim bits set. The bias figures come from a single bias_current run at
+tt on the tree of 4d98dd0, whose netlist CI runs (pending list; design notes).
 
 The sense core biases its mirror cascodes from a fixed 0.3 V, draws each trim bit as one device
 of its unit fingers, and takes its offset step from a resistor-set unit current, so the step
@@ -163,7 +176,7 @@ reltol 3e-4, stopped converter runs with 'timestep too small' (design notes).
 | steady state from the band edge, 1 run | 20 us | 9.6 min |
 | load step, 3 runs | 55.5 us | 25.3 to 27.3 min |
 | start-up, 3 runs | until VOUT has held the band for 25 us, at most 127 us | 45.6 min (tt, 103.0 us), 52.4 min (ss_cold, 114.1 us) and 49.4 min (ff_hot, 111.0 us) |
-| bias current | 15 us | 8.2 min |
+| bias current | 2 runs of 15 us, one after the other | 15.2 min (single run on the tree of 4d98dd0, beside other runs) |
 
 signoff starts the runs in the order of the limits file, the start-up runs first, and the start-up
 at ss_cold sets the wall time. `.ci/run` took 52 minutes, against the 75 minutes aimed at
@@ -173,3 +186,9 @@ run starts at ss_cold, and the 25 us that the band timer holds it are what start
 (design notes). The steady runs at ss_cold, 1.6 V and 100 mA for vout_100ma and for ipk_jitter
 are the same point, and signoff runs it twice. Every converter bench sets `minutes` with room
 for a slow corner on a loaded machine.
+
+A converter run can stop with 'timestep too small' in the first step into the current
+comparator's trip, and which run stops moves with any change to the netlist or the settings.
+With the trim shifters of the first bias_current attempt in the circuit, four CI runs at four
+settings each stopped one converter run (design notes), so the converter testbenches keep the
+netlist and settings of the CI run of ea56f55, which finished every run.
