@@ -710,27 +710,27 @@ Converter testbenches
   a source of its own and is counted once, and the run is made at the codes 32/16 and 31/15.
   On the same circuits the figure went from 293.7 uA (CI run of ea56f55) to 302.0 and 310.1 uA
   (single run on the circuits of 812770d).
-- With the latch trim shifters of the first bias_current attempt in the netlist, four CI runs in
-  a row each stopped one converter run with 'timestep too small', each in the first step into
-  the current comparator's trip with the step cut to 6e-22 s, and each at a point that had run
-  through before. With pure trap the steady run at ss_cold, 1.6 V and 10 mA stopped at 13.59 us,
-  584 ns after the clock edge at 0.109 A (where it stopped before with a 1 ns step limit); with
-  xmu 0.4 the load step at tt at 38.87 us, 667 ns after a clock edge; with pure trap and cshunt =
-  10 aF from each voltage node to ground the steady run at tt and 100 mA at 15.53 us, 525 ns
-  after a clock edge at 0.276 A; with abstol 1 nA instead of 1 pA the load step at tt at 8.85 us,
-  645 ns after a clock edge. Near the first stop, 331 inner nodes of the compiled models
-  (``#si``, ``#gp``, ``#di``) rang with a sign that alternated each step, the trapezoidal rule's
-  undamped mode; xmu 0.4 removed that ringing but not the stops, and cshunt left it. Single runs
-  of each stopped run, with the setting it stopped with plus one change: the first stopped again
-  with itl4 30 (same point, same iteration count) and with 10 pF on VREF, the node that ngspice
-  named (at 11.59 us), and finished with xmu 0.4, a 0.45 ns step limit, gear, cshunt, abstol 1
-  nA (130,594 iterations, against 135,476 with cshunt) and vntol 10 uV instead of 1 uV
+- With the latch trim shifters of the first bias_current attempt in the netlist, four CI runs in a
+  row each stopped one converter run with 'timestep too small', each in the first step into the
+  current comparator's trip with the step cut to 6e-22 s, and each at a point that had run through
+  before. With pure trap (CI run of 83ec3b8) the steady run at ss_cold, 1.6 V and 10 mA stopped at
+  13.59 us, 584 ns after the clock edge at 0.109 A (where it stopped before with a 1 ns step limit);
+  with xmu 0.4 (7f74a2b) the load step at tt at 38.87 us, 667 ns after a clock edge; with pure trap
+  and cshunt = 10 aF from each voltage node to ground (716b4e0) the steady run at tt and 100 mA at
+  15.53 us, 525 ns after a clock edge at 0.276 A; with abstol 1 nA instead of 1 pA (384fa04) the
+  load step at tt at 8.85 us, 645 ns after a clock edge. Each of these CI runs was stopped once its
+  stop was found. In a single run of the first stopped run with every node saved, 331 inner nodes of
+  the compiled models (``#si``, ``#gp``, ``#di``) rang with a sign that alternated each step, the
+  trapezoidal rule's undamped mode; xmu 0.4 removed that ringing but not the stops, and cshunt left
+  it. Single runs of each stopped run, with the setting it stopped with plus one change: the first
+  stopped again with itl4 30 (same point, same iteration count) and with 10 pF on VREF, the node
+  that ngspice named (at 11.59 us), and finished with xmu 0.4, a 0.45 ns step limit, gear, cshunt,
+  abstol 1 nA (130,594 iterations, against 135,476 with cshunt) and vntol 10 uV instead of 1 uV
   (131,022); the second finished 40 us with cshunt, with and without xmu (375,024 and 369,932
-  iterations, against 730,408 up to the stop); the third finished with abstol 1 nA (147,670),
-  vntol 10 uV (147,018) and without cshunt (150,983), while it stopped again unchanged. Cycle
-  peaks agreed within 0.01 mA and VOUT's cycle means within 40 uV. Each stop falls on one time
-  point of one run, and nearly any change moves it, so a change to any circuit in the converter
-  is a new draw on every converter run. The testbenches keep the settings and the netlist of the
-  CI run of ea56f55, which finished every run, and the trim pins of the converter parts moved to
-  a file of their own so that the bias-current testbench can set its codes without changing the
-  other netlists.
+  iterations, against 730,408 up to the stop); the third finished with abstol 1 nA (147,670), vntol
+  10 uV (147,018) and without cshunt (150,983), while it stopped again unchanged. Cycle peaks agreed
+  within 0.01 mA and VOUT's cycle means within 40 uV. Each stop falls on one time point of one run,
+  and nearly any change moves it, so a change to any circuit in the converter is a new draw on every
+  converter run. The testbenches keep the settings and the netlist of the CI run of ea56f55, which
+  finished every run, and the trim pins of the converter parts moved to a file of their own so that
+  the bias-current testbench can set its codes without changing the other netlists.
