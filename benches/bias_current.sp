@@ -8,7 +8,7 @@ controller bias current at the 2.0 V, 50 mA operating point
 * source, because a selector whose VDDC starts at 0 V against a preset VOUT stops the run at its
 * first step. The run is made twice from the same start, at the mid trim codes (offset 32, gain 16)
 * and one code below them (31 and 15), where nine of the eleven trim bits are high instead of two.
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12 itl4=1000
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 .param iload=0.05

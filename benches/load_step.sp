@@ -1,7 +1,7 @@
 boost converter load steps from steady state
 
 * Settings for the converter runs, as in the steady-state testbench.
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12 itl4=1000
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 * 10 to 100 mA at 4 us, down to 80 mA at 25 us, then 80 to 100 mA at 35 us, each rising step

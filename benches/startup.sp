@@ -1,7 +1,7 @@
 boost converter start-up from enable
 
 * Settings for the converter runs, as in the steady-state testbench.
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12 itl4=1000
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 * before enable VOUT sits one body diode below the cell

@@ -4,11 +4,9 @@ boost converter in steady state from initial conditions
 * step across a whole switching edge never recovers: the 0.5 ns step limit and the tolerances keep
 * the step small as each edge starts. reltol 3e-4 takes about a fifth fewer Newton iterations
 * than 1e-4, with figures within 1 % of its own except startup_drift; looser settings
-* stopped (design notes). A time point that has not converged in itl4 Newton iterations is
-* rejected and retried from the failed iterate, and a retry from an iterate that holds NaN never
-* converges, so a time point may take up to 1000 iterations instead of 100. The operating point
-* does not converge, so the run starts from its initial conditions (uic).
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12 itl4=1000
+* stopped (design notes). The operating point does not converge, so the run starts from its
+* initial conditions (uic).
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 .param iset={iload}

@@ -1,7 +1,7 @@
 boost converter in steady state at the upper edge of the VOUT band
 
 * Settings as in the steady-state testbench.
-.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12 itl4=1000
+.options method=trap maxord=2 reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 trtol=7 gmin=1e-12
 .options klu
 
 * The converter starts in the state that would hold VOUT at 3 % above 3.3 V. A loop in control

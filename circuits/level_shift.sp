@@ -29,28 +29,18 @@ XNB OUT RST AGND AGND sg13_hv_nmos w=1u l=0.6u
 .ends level_shift_cell
 
 * static shifter for the trim pins
-* A latch set from both sides, with no output stage: OUT is the latch node that follows IN. Once
-* set it draws nothing from VDDC, whether IN is high or low, so the controller's bias does not
-* depend on the trim codes. The trim outputs drive only switch gates, which never need a fast
-* edge.
+* The trim codes never change in operation, so a ratioed stage against a
+* sub-microamp load is enough, at a third of the devices of the latch cell.
 .subckt level_shift_static IN OUT DVDD VDDC AGND
 
 * pin pull-down
 XRPD IN AGND AGND rhigh w=0.5u l=441u b=0
 
-* input inverter on DVDD for the latch's second side, as in the latch cell
-XPI INB IN DVDD DVDD sg13_hv_pmos w=2u l=0.5u
-XNI INB IN AGND AGND sg13_hv_nmos w=1u l=0.6u
-
-* Wide NMOS against long PMOS, as in the latch cell, so that 1.08 V of gate drive flips it at
-* VDDC 3.4 V.
-XN1 A IN AGND AGND sg13_hv_nmos w=6u l=0.6u
-XN2 OUT INB AGND AGND sg13_hv_nmos w=6u l=0.6u
-XP1 A OUT VDDC VDDC sg13_hv_pmos w=0.5u l=2u
-XP2 OUT A VDDC VDDC sg13_hv_pmos w=0.5u l=2u
-* OUT is held back as VDDC comes up, so with DVDD missing the latch sets with OUT low, as in the
-* latch cell
-XCO OUT AGND cap_cmim w=6u l=6u
+XN1 A IN AGND AGND sg13_hv_nmos w=2u l=0.6u
+* about 0.5 uA at VDDC 3.4 V
+XP1 A AGND VDDC VDDC sg13_hv_pmos w=0.5u l=40u
+XPO OUT A VDDC VDDC sg13_hv_pmos w=1u l=0.5u
+XNO OUT A AGND AGND sg13_hv_nmos w=1u l=0.6u
 .ends level_shift_static
 
 .subckt level_shift DVDD VDDC AGND EN CLK TEST OS0 OS1 OS2 OS3 OS4 OS5 GN0 GN1 GN2 GN3 GN4 ENH CLKH TESTH TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TGN0 TGN1 TGN2 TGN3 TGN4

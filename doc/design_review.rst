@@ -205,11 +205,11 @@ made it. "CI run" means ``.ci/run`` in a fresh clone of ea56f55.
      - vout_10ma and steady_drift at every corner; the startup row holds the band to the end
      - Met. In the CI run vout_10ma reads 0.308 % at ff_hot, 2.4 V, 0.131 % at ss_cold and 0.239 % at tt, against 9.66 % at ff_hot before, and the comparator keeps its 6 to 20 ns of delay (``blk_pwm_comp``). steady_drift at 10 mA is 0.34 mV at ss_cold, 1.52 mV at tt and 2.59 mV at ff_hot (CI run). Two attempts are recorded for vout_10ma.
    * - D15
-     - The bias figure dropped the off-time keep-alive and counted the selector twice
-     - can hide a bias_current miss
-     - corrected testbench; zero-current trim shifters (not in the circuit yet)
-     - bias_current at the codes 32/16 and 31/15
-     - Open: 302.0 and 310.1 uA (single run, pending list)
+     - Bias figure dropped the keep-alive, counted the selector twice
+     - hides a miss
+     - corrected testbench
+     - bias_current at codes 32/16, 31/15
+     - Open: 302.0, 310.1 uA; latch shifters met it but worsened startup_drift (two attempts)
    * - X1
      - ss, -40 C, 2.4 V, 10 mA: the replica stays blind 150 ns after a negative valley, so VOUT
        stays at +3 %

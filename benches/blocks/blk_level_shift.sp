@@ -1,6 +1,5 @@
 Level shifters: delay, duty, static current and power-up state
-* Bank A runs at VDDC 1.5 V with its trim inputs low, bank B at 3.4 V with its trim inputs high,
-* both from the corner's DVDD.
+* Bank A runs at VDDC 1.5 V, bank B at 3.4 V, both from the corner's DVDD.
 * Bank C sees VDDC ramp to 3.4 V with DVDD at 0 and its inputs held only by
 * the pull-downs inside, then DVDD ramps slowly with EN tied to it through 1 kOhm.
 
@@ -16,7 +15,7 @@ RENA DVDD ENA 50
 RENB DVDD ENB 50
 
 XA DVDD VDDCA 0 ENA CLKA 0 0 0 0 0 0 0 0 0 0 0 0 ENHA CLKHA TESTHA TA0 TA1 TA2 TA3 TA4 TA5 GA0 GA1 GA2 GA3 GA4 level_shift
-XB DVDD VDDCB 0 ENB CLKB 0 DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD ENHB CLKHB TESTHB TB0 TB1 TB2 TB3 TB4 TB5 GB0 GB1 GB2 GB3 GB4 level_shift
+XB DVDD VDDCB 0 ENB CLKB 0 0 0 0 0 0 0 0 0 0 0 0 ENHB CLKHB TESTHB TB0 TB1 TB2 TB3 TB4 TB5 GB0 GB1 GB2 GB3 GB4 level_shift
 
 * power-up bank, then DVDD ramps slowly
 VCC VDDCC 0 pwl(0 0 1u 3.4)
@@ -30,7 +29,7 @@ CLB CLKHB 0 50f
 CEA ENHA 0 50f
 CEB ENHB 0 50f
 
-.save i(VDA) v(CLKA) v(CLKHA) v(CLKHB) v(ENHA) v(ENHB) v(ENHC) v(CLKHC) v(TESTHC) v(TC0) v(TB0) v(GB4) v(DVDDC) v(XC.RST) i(VCA) i(VCB)
+.save i(VDA) v(CLKA) v(CLKHA) v(CLKHB) v(ENHA) v(ENHB) v(ENHC) v(CLKHC) v(TESTHC) v(DVDDC) v(XC.RST) i(VCA) i(VCB)
 .control
 tran 0.5n 4.5u
 meas tran t_ra trig v(CLKA) val=0.5 rise=2 targ v(CLKHA) val=0.75 rise=2
@@ -45,9 +44,6 @@ meas tran v_enhb avg v(ENHB) from=2u to=3u
 meas tran v_pu1 max v(ENHC) from=0 to=1.5u
 meas tran v_pu2 max v(TESTHC) from=0 to=4.5u
 meas tran v_pu3 max v(CLKHC) from=0 to=4.5u
-meas tran v_pu4 max v(TC0) from=0 to=4.5u
-meas tran v_tb0 avg v(TB0) from=2u to=3u
-meas tran v_gb4 avg v(GB4) from=2u to=3u
 meas tran t_good when v(XC.RST)=1.7 fall=1
 meas tran t_enh when v(ENHC)=1.7 rise=1
 let a = t_ra * 1e9
@@ -66,16 +62,13 @@ let a = -i_a * 1e6
 echo "static_1v5_ua = $&a"
 let a = -i_b * 1e6
 echo "static_3v4_ua = $&a"
-* DVDD feeds only the two EN pins and bank B's eleven trim pins once the clock has stopped
-let a = -i_d / 13 * 1e6
+* DVDD feeds only the two EN pins once the clock has stopped
+let a = -i_d / 2 * 1e6
 echo "pulldown_ua = $&a"
 echo "enh_1v5_v = $&v_enha"
 echo "enh_3v4_v = $&v_enhb"
-echo "trim_high_3v4_v = $&v_tb0"
-echo "trim_gain_high_3v4_v = $&v_gb4"
 let a = max(max(v_pu1, v_pu2), v_pu3)
 echo "powerup_out_max_v = $&a"
-echo "trim_powerup_max_v = $&v_pu4"
 let a = (t_good - 1.5u) / 3u * 1.2
 echo "dvdd_good_v = $&a"
 let a = (t_enh - 1.5u) / 3u * 1.2

@@ -188,7 +188,11 @@ are the same point, and signoff runs it twice. Every converter bench sets `minut
 for a slow corner on a loaded machine.
 
 A converter run can stop with 'timestep too small' in the first step into the current
-comparator's trip, and which run stops moves with any change to the netlist or the settings.
-With the trim shifters of the first bias_current attempt in the circuit, four CI runs at four
-settings each stopped one converter run (design notes), so the converter testbenches keep the
-netlist and settings of the CI run of ea56f55, which finished every run.
+comparator's trip. There the Newton iteration diverges and the solution turns NaN, and ngspice
+retries each smaller step from that iterate, so no retry converges (three stopped runs rerun
+with `set ngdebug`, design notes). Which run stops moves with any change to the netlist or the
+settings. With the latch trim shifters of the bias_current attempts in the circuit, four CI runs
+at four settings each stopped one converter run (design notes), so the converter testbenches
+keep the netlist and settings of the CI run of ea56f55, which finished every run. A `stop when`
+pause followed by `resume` stopped the converter at the pause, so a run ends early only by
+stopping for good.
