@@ -44,6 +44,11 @@ from the second plan review.
 | vout_10ma_edge (own) | at least 0 mV | 76.4 mV | ss_cold, 2.4 V, 10 mA, from 3.399 V (VOUT ends at 3.305 V) | schematic | met |
 | startup_100ma (own, `make startup-100ma`) | settles within 150 us | not run since the start-up changes of review item D2 | | schematic | open |
 
+The start-up time is taken from EN with VOUT already precharged through the PMOS switch to about
+one diode below the cell, as it is once the cell has been applied for some tens of microseconds.
+With EN raised as the cell is applied, the start-up at slow transistors and -40 C fails the
+100 us limit.
+
 All figures but the bias_current rows come from `.ci/run` in a fresh clone of ea56f55 (`signoff run signoff/boost.toml`,
 52 minutes on 8 cores with nothing else running, see Simulation cost), which ended SIGNOFF
 OPEN: every row that failed there is on the pending list with its figure. gain_error is a figure
