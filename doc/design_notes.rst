@@ -738,17 +738,17 @@ Converter testbenches
   the bias-current testbench can set its codes without changing the other netlists.
 - Cause of those stops, from three of them rerun with ``set ngdebug`` (the steady run at ss_cold
   with pure trap, the steady run at tt and 100 mA with cshunt, the load step at tt with abstol 1
-  nA): at the failing time point the Newton iteration diverged and VREF's solution, the first
+  nA; single runs on the trees of 83ec3b8, 716b4e0 and 384fa04): at the failing time point the Newton iteration diverged and VREF's solution, the first
   unknown that no source fixes, became NaN; in the load step KLU first found the matrix singular
   at an inner node of an rhigh resistor of the reference ladder. ngspice rejects the point and
   retries each smaller step from the failed iterate, so every retry starts from NaN and the step
   falls to 6e-22 s. Up to 1000 Newton iterations a time point (itl4) instead of 100 let the steady
   run at ss_cold finish its 25 us (its time points part from those of the run with 100 iterations
   at 11.586 us, where a point had needed more than 100), but the load step at tt with abstol 1 nA
-  stopped at the same 8.84597 us, and the load step at tt with xmu 0.4 at 23.87 us instead of
-  38.87 us, so the limit does not remove the stops, and the testbenches keep 100.
+  stopped at the same 8.84597 us, and the load step at tt with xmu 0.4 (tree of 7f74a2b) at
+  23.87 us instead of 38.87 us, so the limit does not remove the stops, and the testbenches keep 100.
 - A ``stop when`` pause and ``resume`` stopped the steady run at ss_cold at once, at the pause
-  (13.2 and 13.584 us, 'timestep too small'), so a converter run can end early only by stopping
+  (13.2 and 13.584 us, 'timestep too small'; single runs on the tree of 83ec3b8), so a converter run can end early only by stopping
   for good. The load step at tt with the latch trim shifters finished its 55.5 us at every
-  setting tried (single runs, six side by side): pure trap in 1588 s, the SPARSE solver in 1772 s,
+  setting tried (single runs on the tree of 83ec3b8, six side by side): pure trap in 1588 s, the SPARSE solver in 1772 s,
   a 0.3 ns step limit in 1996 s, gear in 1928 s, reltol 1e-4 in 2044 s and trtol 1 in 2377 s.
