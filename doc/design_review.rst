@@ -209,7 +209,7 @@ made it. "CI run" means ``.ci/run`` in a fresh clone of ea56f55.
      - hides a miss
      - corrected testbench
      - bias_current at codes 32/16, 31/15
-     - Open: 302.0, 310.1 uA; latch shifters met it but worsened startup_drift (two attempts)
+     - Open: 302.0, 310.1 uA; latch shifters met it but worsened startup_drift (three attempts)
    * - X1
      - ss, -40 C, 2.4 V, 10 mA: the replica stays blind 150 ns after a negative valley, so VOUT
        stays at +3 %
