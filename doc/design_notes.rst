@@ -346,11 +346,10 @@ Power stage, timing and selector
   bank 0.82, 0.93 and 0.68 uA, but startup_drift at ff_hot read 18.11, 16.72 and 16.54 mV at the
   step limits 0.45, 0.5 and 0.55 ns, against 15.95, 14.51 and 14.15 mV for the ratioed stage
   (single start-up runs, and the CI run of 548d149 at 0.5 ns), so it is not in the circuit
-  either. The cause is the
-  current: with two 0.5/40 um PMOS loads on VDDC added to a copy of its netlist, as drawn by the
-  two ratioed shifters that are high at the codes 32/16, the same runs read 15.82, 14.97 and
-  13.46 mV. At ff_hot the figure moves with about 2.4 uA of the controller's load on VOUT
-  (attempt records).
+  either. The cause is the current: with two 0.5/40 um PMOS loads on VDDC added to a copy of its
+  netlist, as drawn by the two ratioed shifters that are high at the codes 32/16, the same runs
+  read 15.82, 14.97 and 13.46 mV. At ff_hot the figure moves with about 2.4 uA of the
+  controller's load on VOUT (attempt records).
 
 Control loop
 ------------
