@@ -68,10 +68,7 @@ bias; DVDD and the pin pull-downs are left out. The run is made at the trim code
 31/15 (rows bias_current_32_16 and bias_current_31_15) and bias_current takes the larger. Each
 static trim level shifter draws about 1.2 uA from VDDC while its input is high, so the figure
 grows with the number of trim bits set. The bias figures come from a single bias_current run at
-tt on the tree of 4d98dd0, whose netlist CI runs (pending list; design notes). Trim shifters made
-as latches that draw nothing once set read 299.74 to 299.77 uA, but they raise startup_drift at
-ff_hot by 9 to 17 % at every step limit tried, because that figure moves with the 2.4 uA that
-two high ratioed shifters draw from VDDC, so they are not in the circuit (attempt records).
+tt on the tree of 4d98dd0, whose netlist CI runs (pending list; design notes).
 
 The sense core biases its mirror cascodes from a fixed 0.3 V, draws each trim bit as one device
 of its unit fingers, and takes its offset step from a resistor-set unit current, so the step
